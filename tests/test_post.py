@@ -1,0 +1,60 @@
+# ==============================================================================
+# test_post.py               Bench post-processing from data files
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aafmeas import post, wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write(path, scale, *vectors):
+    path.write_text("".join(" ".join(f"{x:.9e} {v:.9e}" for v in values) + "\n"
+                            for x, *values in zip(scale, *vectors)))
+
+
+def butterworth(frequency, f0):
+    s = 1j * frequency / f0
+    return np.abs(1 / (s * s + np.sqrt(2) * s + 1))
+
+
+def test_cutoff_prints_figure(tmp_path, capsys):
+    frequency = np.logspace(3, 7, 81)
+    write(tmp_path / "cutoff.dat", frequency, butterworth(frequency, 250e3))
+    assert post.main(["cutoff", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["fc_khz"]) == pytest.approx(250, rel=0.005)
+
+
+def test_cutoff_withheld_when_peaked(tmp_path, capsys):
+    frequency = np.logspace(3, 7, 81)
+    s = 1j * frequency / 196.5e3
+    write(tmp_path / "cutoff.dat", frequency, np.abs(1 / (s * s + s + 1)))
+    assert post.main(["cutoff", "--dir", str(tmp_path)]) == 1
+    assert "fc_khz =" not in capsys.readouterr().out
+
+
+def test_function_rejection(tmp_path, capsys):
+    time = np.linspace(0, 2 / 20e3, 4001)
+    source = 0.2 * np.sin(2 * np.pi * 20e3 * time) + 0.2 * np.sin(2 * np.pi * 1e6 * time)
+    output = 0.2 * np.sin(2 * np.pi * 20e3 * time) + 0.02 * np.sin(2 * np.pi * 1e6 * time)
+    write(tmp_path / "function.dat", time, source, output)
+    assert post.main(["function", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rejection_db"]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert post.main(["thd", "--dir", str(tmp_path)]) == 1
+    assert "no such data file" in capsys.readouterr().out
+
+
+def test_garbled_file_fails():
+    with pytest.raises(wrdata.DataError, match="not a row of numbers"):
+        wrdata.read(CASES / "garbled.dat", 1)
+    with pytest.raises(wrdata.DataError, match="columns"):
+        wrdata.read(CASES / "short_row.dat", 1)
