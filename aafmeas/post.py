@@ -7,7 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import cutoff, spectrum, wrdata
+from . import cutoff, noise, spectrum, wrdata
+
+# points per 20 kHz period, 10 ns at the 1 MHz tone
+FUNCTION_POINTS = 5000
 
 
 def run_cutoff(folder, arguments):
@@ -16,11 +19,13 @@ def run_cutoff(folder, arguments):
     print(f"gain_db = {response.gain_db:.4f}")
     print(f"peak_db = {response.peak_db:.4f}")
 
-    # A -3 dB point only means a 250 kHz Butterworth when the passband is flat.
+    # A -3 dB point only means a 250 kHz Butterworth when the passband is flat, so a
+    # peaked or wrong-gain response leaves the cutoff row without a figure.
     if not response.flat:
-        raise ValueError(f"fc_khz withheld: gain {response.gain_db:.3f} dB and peaking {response.peak_db:.3f} dB, "
-                         f"the response must lie within {cutoff.GAIN_WINDOW_DB} dB of unity and peak less than "
-                         f"{cutoff.PEAK_WINDOW_DB} dB (-3 dB point {response.fc_hz / 1e3:.2f} kHz)")
+        print(f"fc_khz withheld: gain {response.gain_db:.3f} dB and peaking {response.peak_db:.3f} dB, the "
+              f"response must lie within {cutoff.GAIN_WINDOW_DB} dB of unity and peak less than "
+              f"{cutoff.PEAK_WINDOW_DB} dB (-3 dB point {response.fc_hz / 1e3:.2f} kHz)")
+        return
     print(f"fc_khz = {response.fc_hz / 1e3:.3f}")
 
 
@@ -31,14 +36,26 @@ def run_thd(folder, arguments):
 
 def run_function(folder, arguments):
     time, (source, output) = wrdata.read(folder / "function.dat", 2)
-    low = spectrum.tone_gain_db(time, source, output, arguments.f1, arguments.f1)
-    high = spectrum.tone_gain_db(time, source, output, arguments.f2, arguments.f1)
+    points = FUNCTION_POINTS
+    low = spectrum.tone_gain_db(time, source, output, arguments.f1, arguments.f1, points)
+    high = spectrum.tone_gain_db(time, source, output, arguments.f2, arguments.f1, points)
+    leak = spectrum.leakage_db(time, source, output, arguments.f2, arguments.f1, points)
     print(f"g20k_db = {low:.3f}")
     print(f"g1m_db = {high:.3f}")
-    print(f"rejection_db = {low - high:.3f}")
+    print(f"leak_db = {leak:.3f}")
+
+    # Every output component but the passband tone counts as leakage of the stopband
+    # tone, so an oscillating or clipping filter cannot read as a good one.
+    print(f"rejection_db = {low - max(high, leak):.3f}")
 
 
-MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "function": run_function}
+def run_noise(folder, arguments):
+    total, groups = noise.shares(noise.read_ascii_raw(folder / "noise.raw"))
+    for group, value in groups.items():
+        print(f"vn_{group}_uv = {value * 1e6:.3f}")
+
+
+MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "function": run_function, "noise": run_noise}
 
 
 def main(argv=None):

@@ -34,18 +34,41 @@ def test_cutoff_withheld_when_peaked(tmp_path, capsys):
     frequency = np.logspace(3, 7, 81)
     s = 1j * frequency / 196.5e3
     write(tmp_path / "cutoff.dat", frequency, np.abs(1 / (s * s + s + 1)))
-    assert post.main(["cutoff", "--dir", str(tmp_path)]) == 1
-    assert "fc_khz =" not in capsys.readouterr().out
+    assert post.main(["cutoff", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "fc_khz =" not in printed
+    assert float(printed.split("peak_db = ")[1].split()[0]) == pytest.approx(1.25, abs=0.05)
 
 
 def test_function_rejection(tmp_path, capsys):
-    time = np.linspace(0, 2 / 20e3, 4001)
+    time = np.linspace(0, 2 / 20e3, 20001)
     source = 0.2 * np.sin(2 * np.pi * 20e3 * time) + 0.2 * np.sin(2 * np.pi * 1e6 * time)
     output = 0.2 * np.sin(2 * np.pi * 20e3 * time) + 0.02 * np.sin(2 * np.pi * 1e6 * time)
     write(tmp_path / "function.dat", time, source, output)
     assert post.main(["function", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["rejection_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(printed["leak_db"]) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_function_counts_oscillation_as_leakage(tmp_path, capsys):
+    time = np.linspace(0, 2 / 20e3, 20001)
+    source = 0.2 * np.sin(2 * np.pi * 20e3 * time) + 0.2 * np.sin(2 * np.pi * 1e6 * time)
+    output = (0.2 * np.sin(2 * np.pi * 20e3 * time) + 0.02 * np.sin(2 * np.pi * 1e6 * time)
+              + 0.5 * np.sin(2 * np.pi * 260e3 * time))
+    write(tmp_path / "function.dat", time, source, output)
+    assert post.main(["function", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["g1m_db"]) == pytest.approx(-20.0, abs=0.05)
+    assert float(printed["rejection_db"]) == pytest.approx(-20 * np.log10(np.hypot(0.5, 0.02) / 0.2), abs=0.05)
+
+
+def test_noise_shares_printed(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text((CASES / "noise.raw").read_text())
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vn_op2_uv"]) == pytest.approx(12.0, rel=1e-3)
+    assert float(printed["vn_res_uv"]) == pytest.approx(25.0, rel=1e-3)
 
 
 def test_missing_file_fails(tmp_path, capsys):

@@ -1,0 +1,54 @@
+startup: settling from all nodes at 0 V
+* ==============================================================================
+* startup.sp                 Start-up with the input present and stepped late
+* ==============================================================================
+
+.include fixture.inc
+
+vinp    srcp   0      dc {vicm} pwl(0 {vicm} 1 {vicm})
+vinn    srcn   0      dc {vicm} pwl(0 {vicm} 1 {vicm})
+
+.control
+.include trim.inc
+let vinput = @vinp[dc]
+set vinput = "$&vinput"
+set settle_worst = 0
+
+* 10 us supply ramp from 0 V
+alter @vsup[pwl] = [ 0 0 10u $vcorner ]
+
+* input present during the ramp, then held at 0 V and stepped at 30 us
+foreach late 0 1
+  if $late
+    alter @vinp[pwl] = [ 0 0 30u 0 30.1u $vinput ]
+    alter @vinn[pwl] = [ 0 0 30u 0 30.1u $vinput ]
+    set settle_from = 30.1e-6
+    tran 20n 100u uic
+  else
+    set settle_from = 10e-6
+    tran 20n 70u uic
+  end
+  .include guard.inc
+
+  * worse of the common-mode and differential errors
+  let error_cm = abs((v(outp) + v(outn)) / 2 - $vinput)
+  let error_dm = abs(v(outp) - v(outn))
+  let error = 0.5 * (error_cm + error_dm + abs(error_cm - error_dm))
+  let error_end = error[length(error) - 1]
+  if error_end ge 5e-3
+    let error_mv = 1e3 * error_end
+    echo "startup: output still $&error_mv mV off at the end of the run, no figure"
+    quit
+  end
+  meas tran settle_at when error = 5e-3 cross = last
+  let settle = settle_at - $settle_from
+  if settle gt $settle_worst
+    set settle_worst = "$&settle"
+  end
+end
+
+let settle_us = 1e6 * $settle_worst
+echo "settle_us = $&settle_us"
+.endc
+
+.end

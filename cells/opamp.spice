@@ -1,0 +1,162 @@
+* ==============================================================================
+* opamp.spice                Two-stage Miller op-amp with CMFB
+* ==============================================================================
+* Sizes come from the tables of sizing/gmid.py, with gm/ID at tt 27 C. Every
+* mirror ratio is built from separate units equal to its reference: NMOS 8/4 um
+* (ng=2) from the diode at pin ib, PMOS 4/2 um from the CMFB diode.
+
+.subckt opamp vinp vinn voutp voutn vcm cms cmi ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference and self-biased cascode
+* ------------------------------------------------------------------------------
+* The 36 kohm drop sets the cascode gate 0.18 V above the mirror gate, which
+* keeps the unit saturated and leaves the 0.4 V low output swing at slow_cold.
+xmref    nref  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ unit, gm/ID 13.6
+xmrefc   nbias ib    nref  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ cascode, gm/ID 20
+xrref    ib    nbias vss        rppd w=0.5u l=69u
+
+* ------------------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------------------
+* Tail from four units, 21.6 uA at typical because its drain sits 0.17 V above
+* the reference's. The pair runs at gm/ID 25 (31 at slow_cold, with VGS within
+* 5 mV of threshold); 576 um2 per side gives sigma(Vos) of 0.32 to 0.34 mV
+* together with the loads.
+xmt1     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmt2     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmt3     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmt4     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+xmip1    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip2    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip3    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip4    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip5    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip6    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip7    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip8    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip9    o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip10   o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip11   o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmip12   o1p   vinp  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+
+xmin1    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin2    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin3    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin4    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin5    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin6    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin7    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin8    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin9    o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin10   o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin11   o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+xmin12   o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.4u pd=17.4u
+
+* ------------------------------------------------------------------------------
+* First-stage loads
+* ------------------------------------------------------------------------------
+* Two PMOS units per side at gm/ID 7.7, gate driven by the CMFB only.
+xmlp1    o1p   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlp2    o1p   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmln1    o1n   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmln2    o1n   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+* PMOS common source at gm/ID 20, 35 uA per side from seven cascoded units.
+xm2p     voutp o1p   vdd   vdd  sg13_lv_pmos w=96u l=0.5u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
+xm2n     voutn o1n   vdd   vdd  sg13_lv_pmos w=96u l=0.5u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
+
+xmcp1    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcp2    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcp3    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcp4    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcp5    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcp6    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcp7    voutp ib    casp  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp1    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp2    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp3    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp4    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp5    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp6    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbp7    casp  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+xmcn1    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcn2    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcn3    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcn4    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcn5    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcn6    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmcn7    voutn ib    casn  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn1    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn2    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn3    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn4    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn5    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn6    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmbn7    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* ------------------------------------------------------------------------------
+* Miller compensation
+* ------------------------------------------------------------------------------
+* The bottom plate sits on the output, the low-impedance side.
+xrzp     o1p   zp    vss        rppd w=1u l=22.8u                                        $ 6 kohm, zero near the loop crossover
+xrzn     o1n   zn    vss        rppd w=1u l=22.8u
+xccp     zp    voutp            cap_cmim w=34.6u l=34.6u                                   $ 1.8 pF, loop crossover 17 to 27 MHz
+xccn     zn    voutn            cap_cmim w=34.6u l=34.6u
+
+* ------------------------------------------------------------------------------
+* Output common-mode sense
+* ------------------------------------------------------------------------------
+xrsp     voutp cms   vss        rppd w=0.5u l=770u                                       $ 400 kohm, 8 times the filter load
+xrsn     voutn cms   vss        rppd w=0.5u l=770u
+xcsp     cms   voutp            cap_cmim w=14.1u l=14.1u                                 $ 300 fF bypass, keeps the CM loop above 60 deg
+xcsn     cms   voutn            cap_cmim w=14.1u l=14.1u
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+* The cmi side diode alone drives the loads, so the loop can take their
+* current from zero to twice the nominal 10 uA per side. The wide pair sits
+* below the input pair's VGS, which lifts its tail by about 50 mV and evens
+* out the DIBL error of the mirrors, keeping the output CM within 2.5 mV of
+* vcm.
+xmct1    cmtail nbias vss  vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmct2    cmtail nbias vss  vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmc1     pload cmi   cmtail vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u    $ gm/ID 28
+xmc2     pcm   vcm   cmtail vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xmd1     pload pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd2     pcm   pcm   vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ------------------------------------------------------------------------------
+* Start-up aid
+* ------------------------------------------------------------------------------
+* A starved pull-up against a sense device on cms. Below about 0.3 V on cms
+* (0.26 V at fast_hot, 0.38 V at slow_cold) the sense device lets go and su
+* turns on the pull-downs of the first-stage outputs, about 110 uA each. In
+* normal operation su sits near ground and only the pull-up current flows.
+xmsu     su    vss   vdd   vdd  sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ pull-up, 0.65 to 1.1 uA
+xmss     su    cms   vss   vss  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ sense
+xmsp     o1p   su    vss   vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn     o1n   su    vss   vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+xw1      o1p    vss  cparasitic c=8f
+xw2      o1n    vss  cparasitic c=8f
+xw3      tail   vss  cparasitic c=6f
+xw4      pload  vss  cparasitic c=5f
+xw5      nbias  vss  cparasitic c=5f
+xw6      ib     vss  cparasitic c=5f
+xw7      cms    vss  cparasitic c=3f
+xw8      cmtail vss  cparasitic c=3f
+xw9      su     vss  cparasitic c=2f
+xw10     zp     vss  cparasitic c=3f
+xw11     zn     vss  cparasitic c=3f
+
+.ends opamp

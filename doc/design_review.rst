@@ -1,0 +1,92 @@
+.. ==============================================================================
+.. design_review.rst          Review findings and their coverage
+.. ==============================================================================
+
+1. Design review
+================
+
+The plan of the filter was reviewed before design work, and a second reading of the plan and the
+specification added one case. Every finding below changed the plan or the benches, and none eased a
+limit. The table gives the failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Crossing every minus term of the state equations puts both poles in the right half-plane.
+       The AC magnitude, and so the cutoff, looks right while the transient swings rail to rail.
+     - high
+     - Wiring table: input and V1 into integrator 2 crossed, damping and output feedback straight
+       (``cells/aafnet.spice``).
+     - Rows function_typ, function and startup (transient benches). Planted fault
+       ``tests/faults/damping_crossed.patch`` must fail function_typ.
+   * - R2
+     - With both outputs at ground every input pair is off, and a power-up with the input still at
+       0 V stays in that state. The first wording of the startup row passed a dead filter.
+     - high
+     - CMFB with full authority over the first-stage loads and a start-up aid that does not use the
+       input pair. The startup row measures to an output common mode of 0.6 V in both power-up cases.
+     - Row startup at every corner. The guard of every bench (``benches/guard.inc``) withholds the
+       figure unless the output common mode and supply current are in range.
+   * - R3
+     - The CMFB loop sat inside the op-amp, so the common-mode loops could not be probed.
+     - medium
+     - Ports cms and cmi, joined in the top. The stability bench runs on a probed copy of the top.
+     - Rows pm_dm1, pm_dm2, pm_cm1 and pm_cm2 at every corner. ``tests/test_probe_top.py`` shows that
+       the probed copy, without its probes, connects exactly as ``cells/aaf.spice``.
+   * - R4
+     - The trim code reached only the cutoff bench, so other benches at slow_cold ran at the wrong
+       cutoff and never with every switch on.
+     - medium
+     - One trim search (``benches/trim.inc``) runs first in every bench and prints the code.
+     - The printed code of every bench (3 at typ, 7 at slow_cold and 0 at fast_hot expected).
+   * - R5
+     - A mirror ratio set by finger width alone is wrong in this PDK (a 14 um finger carried 51.7 uA
+       for 35 uA).
+     - medium
+     - Every ratio is built from unit fingers equal to the reference device, as separate instances.
+     - Row power. The op-amp testbench prints each branch current.
+   * - R6
+     - The noise budget used the wrong noise gains for op-amp 2 and R2.
+     - medium
+     - Op-amp 1 at most 20 nV/rtHz, op-amp 2 at most 25 nV/rtHz, flicker corner below 5 kHz.
+     - Row noise. The noise bench prints each op-amp's share and the resistors' share.
+   * - R7
+     - The offset budget left no room for the systematic term and the spread of a 30-sample estimate.
+     - low
+     - sigma(Vos) at most 0.38 mV and systematic offset at most 0.1 mV for each op-amp.
+     - Row offset, 30 samples at every corner. The op-amp testbench prints its offset.
+   * - R8
+     - At slow_cold the trim switch is a PMOS near threshold and the NMOS has no overdrive.
+     - low
+     - The PMOS carries the unit alone and is sized at ss, 1.08 V and -40 C.
+     - Row cutoff at slow_cold with code 7. The trimcap testbench prints the 4 Cu switch resistance.
+   * - R9
+     - The bias block needs 20 to 30 uA, not 15 uA.
+     - low
+     - 25 uA for the bias block, 225 uA in total.
+     - Row power.
+   * - R10
+     - A 10 MHz op-amp cannot give 50 dB of loop gain at 20 kHz.
+     - low
+     - Target of at least 35 dB at 20 kHz.
+     - Row thd. The op-amp testbench prints its gain at 20 kHz.
+   * - R11
+     - The cutoff error terms add to 5.2 %, not 4.5 %, at a process point between codes 0 and 1.
+     - low
+     - Target restated for each case.
+     - Row cutoff. The crossings of transistor against passive corners are not run yet.
+   * - S1
+     - A filter with R2 at half its value has Q = 1. Re-centred by a larger Cu, its -3 dB point is
+       250 kHz and trim holds it there, while the passband peaks by 1.25 dB. No binding row sees it.
+     - medium
+     - The cutoff bench measures passband gain and peaking and withholds fc_khz unless the gain lies
+       within 0.3 dB of unity and the peaking below 0.3 dB.
+     - Rows peaking and passband_gain of ``signoff/aaf.toml``. Planted fault
+       ``tests/faults/r2_halved_recentred.patch`` must fail peaking.

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py                   Datasheet curves from a sign-off run
+# ==============================================================================
+"""Draws the datasheet curves from the data files that `signoff run` left in build/signoff/aaf."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from aafmeas import spectrum, wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "signoff" / "aaf" / "spec"
+OUT = ROOT / "doc" / "figures"
+CORNERS = ["typ", "slow_cold", "fast_hot"]
+
+
+def response():
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        frequency, (magnitude,) = wrdata.read(RUN / "cutoff" / corner / "cutoff.dat", 1)
+        axes.semilogx(frequency, 20 * np.log10(magnitude), label=corner)
+    axes.axvline(250e3, color="grey", linewidth=0.6)
+    axes.axhline(-3, color="grey", linewidth=0.6)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-60, 3), xlim=(1e3, 1e7),
+             title="Differential response after trim, schematic")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "response.png", dpi=110)
+
+
+def distortion():
+    time, (output,) = wrdata.read(RUN / "thd" / "slow_cold" / "thd.dat", 1)
+    samples, periods = spectrum.whole_periods(time, output, 20e3)
+    levels = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / samples.size
+    frequency = np.arange(levels.size) * 20e3 / periods
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    top = levels.max()
+    axes.plot(frequency[1:], 20 * np.log10(np.maximum(levels[1:], top * 1e-9) / top), linewidth=0.8)
+    axes.set(xlabel="frequency (Hz)", ylabel="level (dBc)", xlim=(0, 220e3), ylim=(-160, 5),
+             title="0.8 Vppd 20 kHz output at slow_cold, schematic")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "thd_spectrum.png", dpi=110)
+
+
+def two_tone():
+    time, (source, output) = wrdata.read(RUN / "function" / "typ" / "function.dat", 2)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(1e6 * time, 1e3 * source, linewidth=0.6, label="source")
+    axes.plot(1e6 * time, 1e3 * output, linewidth=1.0, label="output")
+    axes.set(xlabel="time (us)", ylabel="differential (mV)", title="20 kHz and 1 MHz two-tone at typ, schematic")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "two_tone.png", dpi=110)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    response()
+    distortion()
+    two_tone()
