@@ -23,3 +23,76 @@ slow_cold).
 Switches drawn with 2 um fingers had a higher resistance per um of width than 5.5 um fingers, so the
 width alone did not predict the on-resistance. The size was rechecked with the 5.5 um fingers that
 the cell uses.
+
+1.3 Loop gain of integrator 2 short at 20 kHz
+---------------------------------------------
+
+The first op-amp had a DC gain of 55.7 dB, which left 34.2 dB of loop gain in integrator 2 at
+20 kHz against the 35 dB target. The NMOS pair at L = 2 um has an intrinsic gain of only about 31.
+The pair moved to L = 4 um, the second stage to gm/ID 20 with cascoded NMOS loads, and the Miller
+capacitor from 2.9 to 1.8 pF. The op-amp testbench now gives 36.2 to 39.0 dB over the corners.
+
+1.4 Common-mode loop phase margin of 40 degrees
+-----------------------------------------------
+
+With five 8/4 um PMOS load units on the CMFB gate, the pole of that gate (1.3 pF on 40 uS) sat near
+the crossover, and the common-mode loop of the op-amp testbench had 39.8 degrees. In the filter the
+same kind of op-amp first gave 41.8 and 37.4 degrees at typ. The loads became 4/2 um units, the
+cms bypass capacitors grew from 97 to 300 fF, and the CMFB tail was split. The filter now has 60.9
+to 75.9 degrees in both common-mode loops.
+
+1.5 Output common mode 6 to 8 mV above vcm
+------------------------------------------
+
+A degenerated CMFB pair and the DIBL of the mirror, which made the tail 21.5 uA, left the output
+common mode 6 to 8 mV high, more than the 5 mV band of the startup row. A wide 32/0.5 um CMFB pair
+without degeneration brought it within 2.4 mV.
+
+1.6 Offset sigma above budget
+-----------------------------
+
+With eight pair units per side sigma(Vos) was 0.393 mV against 0.38 mV. Twelve units per side
+(576 um2) give 0.32 to 0.34 mV over 30 samples at each corner.
+
+1.7 Testbench faults
+--------------------
+
+The following testbench faults were met and fixed.
+
+- An ideal 1 GH inductor for DC feedback stopped the op-amp transient at its first step (timestep
+  too small). The op-amp testbench now closes DC feedback through the damping resistor.
+- The op-amp testbench's ideal 0.6 V virtual ground held the outputs at 0.6 V while vdd was only
+  0.2 V, so a dead op-amp passed the start-up check. The virtual ground is at 0 V during that run.
+- With the damping resistors crossed (the R1 fault) the outputs swing rail to rail, and the two-tone
+  figure read 65 dB of rejection with +17.4 dB at 20 kHz. The rejection now counts every output
+  component other than the 20 kHz tone against the 1 MHz tone, so the faulty filter reads 7.4 dB
+  and the correct one 24.4 dB.
+- A withheld figure made the post script exit with an error, which the sign-off counts as a crash
+  and not as a failed row. The cutoff post now prints its gain and peaking and leaves out only
+  fc_khz.
+- In ngspice 45 control sections, ``<`` and ``>`` in a ``let`` act as file redirection, so the decks
+  use ``lt`` and ``gt``. ``{param}`` and ``echo "$&(expr)"`` are not expanded there. Operating-point
+  vectors cannot be indexed. ``.noise`` after a ``save`` list stores nothing.
+- The per-device totals of the integrated noise plot are wrong for the PDK's compiled devices (one
+  rppd read 34.6 uV where its sources sum to 15.6 uV), and rppd source names hold spaces. The noise
+  post sums only the individual sources and reads the raw file by tabs.
+
+1.8 Common-mode loop phase near -180 degrees at low frequency
+-------------------------------------------------------------
+
+The common-mode loop gain measured at the cms-to-cmi break has 35 dB at -179.5 degrees at 1 kHz.
+The output common mode returns to the input pairs through the resistor network, which closes an
+inner positive loop that the break leaves closed (a break with a large L and C showed cms moving in
+phase with cmi, with a gain of 59). The closed loop is
+stable (its Nyquist plot encircles -1 once counter-clockwise), but the unwrapped phase can start on
+either side of 180 degrees, so the stability testbench wraps the margin into (-180, 180]. The inner
+loop is not removed yet. It is listed in ``signoff/pending`` under cm-inner-loop.
+
+1.9 Flicker corner near 40 kHz
+------------------------------
+
+The op-amp's input noise is 12 to 18 nV/rtHz at 100 kHz but 81 to 113 nV/rtHz at 1 kHz, so the
+flicker corner lies near 40 kHz against the 5 kHz target. The PMOS loads dominate, because this
+PDK's PMOS flicker noise per area is about twice the NMOS figure, and larger loads cost phase in
+the common-mode loop and saturation margin at fast_hot (an L = 3 um load left saturation there).
+No fix is kept yet. The noise row holds, with 29.2 and 20.0 uVrms from the two op-amps at typ.

@@ -44,7 +44,9 @@ def distortion():
     frequency = np.arange(levels.size) * 20e3 / periods
     figure, axes = plt.subplots(figsize=(6, 3.6))
     top = levels.max()
-    axes.plot(frequency[1:], 20 * np.log10(np.maximum(levels[1:], top * 1e-9) / top), linewidth=0.8)
+    decibels = 20 * np.log10(np.maximum(levels[1:], top * 1e-9) / top)
+    axes.vlines(frequency[1:], -160, decibels, linewidth=1.2)
+    axes.plot(frequency[1:], decibels, "o", markersize=3)
     axes.set(xlabel="frequency (Hz)", ylabel="level (dBc)", xlim=(0, 220e3), ylim=(-160, 5),
              title="0.8 Vppd 20 kHz output at slow_cold, schematic")
     axes.grid(True, linewidth=0.3)

@@ -25,3 +25,26 @@ def test_too_few_or_bad_samples_fail():
         stats.spread([1.0])
     with pytest.raises(ValueError):
         stats.spread([1.0, float("nan")])
+
+
+def test_printed_figure_is_read_once():
+    text = "code = 3\nvos_mv = -0.25\nNote: done\n"
+    assert stats.printed_figure(text, "vos_mv") == -0.25
+    with pytest.raises(ValueError, match="0 lines"):
+        stats.printed_figure(text, "cmrr_db")
+    with pytest.raises(ValueError, match="2 lines"):
+        stats.printed_figure(text + "vos_mv = 1\n", "vos_mv")
+    with pytest.raises(ValueError, match="not a number"):
+        stats.printed_figure("vos_mv = n/a\n", "vos_mv")
+
+
+def test_corner_spreads_group_samples(tmp_path):
+    for corner, values in {"typ": [1.0, 3.0], "slow_cold": [-2.0, -4.0, -6.0]}.items():
+        for index, value in enumerate(values, 1):
+            folder = tmp_path / f"{corner}_sample_{index}"
+            folder.mkdir()
+            (folder / "run.log").write_text(f"code = 3\nvos_mv = {value}\n")
+    spreads = stats.corner_spreads(tmp_path, "vos_mv")
+    assert spreads["typ"].mean == pytest.approx(2.0)
+    assert spreads["slow_cold"].count == 3
+    assert spreads["slow_cold"].worst == pytest.approx(-4.0 - 3 * 2.0)
