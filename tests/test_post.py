@@ -64,7 +64,7 @@ def test_function_counts_oscillation_as_leakage(tmp_path, capsys):
 
 
 def test_noise_shares_printed(tmp_path, capsys):
-    (tmp_path / "noise.raw").write_text((CASES / "noise.raw").read_text())
+    (tmp_path / "noise.raw").write_text((CASES / "noise_plot.txt").read_text())
     assert post.main(["noise", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vn_op2_uv"]) == pytest.approx(12.0, rel=1e-3)
