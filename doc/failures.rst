@@ -37,8 +37,8 @@ capacitor from 2.9 to 1.8 pF. The op-amp testbench now gives 36.2 to 39.0 dB ove
 
 With five 8/4 um PMOS load units on the CMFB gate, the pole of that gate (1.3 pF on 40 uS) sat near
 the crossover, and the common-mode loop of the op-amp testbench had 39.8 degrees. In the filter the
-same kind of op-amp first gave 41.8 and 37.4 degrees at typ. The loads became 4/2 um units, the
-cms bypass capacitors grew from 97 to 300 fF, and the CMFB tail was split. The filter now has 60.9
+same kind of op-amp first gave 41.8 and 37.4 degrees at typ. The loads became 4/2 um units and the
+cms bypass capacitors grew from 97 to 300 fF. The filter now has 60.9
 to 75.9 degrees in both common-mode loops.
 
 1.5 Output common mode 6 to 8 mV above vcm
