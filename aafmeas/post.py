@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cutoff, noise, spectrum, wrdata
+from . import cutoff, loop, noise, spectrum, wrdata
 
 # points per 20 kHz period, 10 ns at the 1 MHz tone
 FUNCTION_POINTS = 5000
@@ -55,7 +55,25 @@ def run_noise(folder, arguments):
         print(f"vn_{group}_uv = {value * 1e6:.3f}")
 
 
-MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "function": run_function, "noise": run_noise}
+# printed where a loop never meets the negative real axis below its crossover
+UNBOUNDED_MARGIN_DB = 200.0
+
+
+def run_stability(folder, arguments):
+    for index in (1, 2):
+        frequency, (real, imaginary) = wrdata.read(folder / f"cmloop{index}.dat", 2)
+        margin = loop.downward_margin(frequency, real + 1j * imaginary)
+        if margin is None:
+            print(f"gm_down_cm{index}: the loop phase never reaches 180 deg below the crossover, "
+                  f"so its gain may fall without bound; printed as {UNBOUNDED_MARGIN_DB:.0f} dB")
+            print(f"gm_down_cm{index}_db = {UNBOUNDED_MARGIN_DB:.1f}")
+            continue
+        print(f"gm_down_cm{index}_db = {margin.gain_db:.2f}")
+        print(f"f_down_cm{index}_khz = {margin.frequency_hz / 1e3:.3f}")
+
+
+MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "function": run_function, "noise": run_noise,
+            "stability": run_stability}
 
 
 def main(argv=None):

@@ -2,12 +2,19 @@ opamp block testbench
 * ==============================================================================
 * opamp.sp                   Op-amp and bias block testbench
 * ==============================================================================
-* Op-amp A (on ib1) sits in the first integrator: three 50 kohm inputs to
-* each summing node (one of them the damping resistor from its own output),
-* 9 pF back, 100 kohm to a virtual ground, and the 2 pF of the filter's
-* outputs on top. Op-amp B (on ib2) is a unity follower with the second
-* op-amp's load (2 pF and 50 kohm); it gives the open-loop gain, the noise
-* and the start from the dead state.
+* Op-amp A (on ib1) is loaded exactly as op-amp 1 in the filter: the filter's
+* resistor network, its trimcap pair at the code that the shared search picks,
+* and no sampling capacitor. Ideal sources stand for op-amp 2's outputs and
+* for integrator 2's virtual ground. Op-amp B (on ib2) is a unity follower
+* with the second op-amp's load; it gives the open-loop gain, the noise and
+* the start from the dead state. Only nets and pin currents are probed, since
+* the drawn op-amp is extracted with its devices renumbered.
+
+* The filter of the fixture only serves the trim search.
+.include fixture.inc
+
+vinp     srcp   0      dc {vicm}
+vinn     srcn   0      dc {vicm}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -15,34 +22,31 @@ opamp block testbench
 vdda     vdda   0      dc {vdd}
 vddb     vddb   0      dc {vdd}
 vddx     vddx   0      dc {vdd}
-ibs      vddx   ibias  dc {ibias}
-vcm      vcm    0      dc {vicm}
+ibs      vddx   bref   dc {ibias}
 vgnd     vgnd   0      dc {vicm}
+vcmb     vcmb   0      dc {vicm}
 
-xbias    ibias ib1 ib2 vddx 0                     bias
+xbias    bref ib1 ib2 vddx 0                          bias
 
 * ------------------------------------------------------------------------------
-* Op-amp A in an integrator
+* Op-amp A in the first integrator
 * ------------------------------------------------------------------------------
-xa       san sap oap oan vcm cma cmai ib1 vdda 0  opamp
+xa       san sap oap oan acm cma cmai ib1 vdda 0      opamp
 
-vinp     inp    0      dc {vicm} ac 0
-vinn     inn    0      dc {vicm} ac 0
-xrip     inp    san    0   rppd w=1u l=192u
-xrin     inn    sap    0   rppd w=1u l=192u
-xrdp     lap    sap    0   rppd w=1u l=192u
-xrdn     lan    san    0   rppd w=1u l=192u
-xrgp     vgnd   sap    0   rppd w=1u l=192u
-xrgn     vgnd   san    0   rppd w=1u l=192u
-xcip     sap    lap        cap_cmim w=77.4u l=77.4u
-xcin     san    lan        cap_cmim w=77.4u l=77.4u
+vainp    asrcp  0      dc {vicm} ac 0
+vainn    asrcn  0      dc {vicm} ac 0
+rasp     asrcp  ainp   {rsrc}
+rasn     asrcn  ainn   {rsrc}
+xanet    ainp ainn acm sap san lap lan vgnd vgnd vgnd vgnd 0   aafnet
+xacp     sap lap trim0 trim1 trim2 vdda 0              trimcap
+xacn     san lan trim0 trim1 trim2 vdda 0              trimcap
 
-cloadp   lap    0      {cload}
-cloadn   lan    0      {cload}
-cwirep   lap    0      60f
-cwiren   lan    0      60f
-xrlp     lap    vgnd   0   rppd w=1u l=384u
-xrln     lan    vgnd   0   rppd w=1u l=384u
+* wiring as estimated in the top
+xwap     sap    0      cparasitic c=10f
+xwan     san    0      cparasitic c=10f
+xwlp     lap    0      cparasitic c=40f
+xwln     lan    0      cparasitic c=40f
+xwcm     acm    0      cparasitic c=30f
 
 * Tian probes, differential at the outputs and common mode at cms to cmi
 vtp      lap    oap    dc 0 ac 0
@@ -55,7 +59,7 @@ itc      0      cmai   dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Op-amp B as a unity follower
 * ------------------------------------------------------------------------------
-xb       bip bop bop bon vcm cmb cmb ib2 vddb 0   opamp
+xb       bip bop bop bon vcmb cmb cmb ib2 vddb 0       opamp
 vns      bip    bon    dc 0 ac 1
 cloadbp  bop    0      {cload}
 cloadbn  bon    0      {cload}
@@ -66,31 +70,41 @@ xrlbn    bon    vgnd   0   rppd w=1u l=192u
 
 .control
 set num_threads=1
+.include trim.inc
 
 * ------------------------------------------------------------------------------
 * Input noise of op-amp B
 * ------------------------------------------------------------------------------
-* Noise runs first, before any save list, because .noise keeps nothing
-* under one.
-noise v(bop, bon) vns dec 1 1e3 1e5
+* Noise runs before any save list, because .noise keeps nothing under one.
+noise v(bop, bon) vns dec 10 1e2 1e6
 setplot previous
-let vn1k = inoise_spectrum[0] * 1e9
-let vn100k = inoise_spectrum[2] * 1e9
+let density = inoise_spectrum * 1e9
+let vn1k = density[10]
+let vn100k = density[30]
 echo "vn1k_nv = $&vn1k"
 echo "vn_nv = $&vn100k"
 
-* vectors for every analysis below
-save v(oap) v(oan) v(san) v(sap) v(lap) v(lan) v(cma) v(cmai) v(bop) v(bon) v(bip) v(cmb)
-+ i(vtp) i(vtn) i(vtc) i(vdda) i(vddb) i(vddx) v(vdda) v(vcm)
-+ v(xa.o1p) v(xa.pload) v(xa.su) v(ib1)
-+ @n.xa.xmt1.nsg13_lv_nmos[ids] @n.xa.xmt2.nsg13_lv_nmos[ids] @n.xa.xmt3.nsg13_lv_nmos[ids]
-+ @n.xa.xmt4.nsg13_lv_nmos[ids] @n.xa.xm2p.nsg13_lv_pmos[ids]
-+ @n.xa.xmct1.nsg13_lv_nmos[ids] @n.xa.xmct2.nsg13_lv_nmos[ids] @n.xa.xmsu.nsg13_lv_pmos[ids]
-+ @n.xa.xmsp.nsg13_lv_nmos[ids] @n.xa.xmsn.nsg13_lv_nmos[ids]
-+ @n.xa.xmt1.nsg13_lv_nmos[vds] @n.xa.xmt1.nsg13_lv_nmos[vdss]
-+ @n.xa.xmip1.nsg13_lv_nmos[gm] @n.xa.xmip1.nsg13_lv_nmos[ids]
-+ @n.xa.xmip1.nsg13_lv_nmos[vgs] @n.xa.xmip1.nsg13_lv_nmos[vth]
-+ @n.xa.xmrefc.nsg13_lv_nmos[ids] @n.xb.xmrefc.nsg13_lv_nmos[ids]
+* flicker corner, where the density is sqrt 2 above its 100 kHz value
+let level = sqrt(2) * vn100k
+let index = 0
+while density[index] gt level
+  let index = index + 1
+  if index ge 30
+    echo "flicker corner above 100 kHz, no figure"
+    quit
+  end
+end
+if index eq 0
+  echo "flicker corner below 100 Hz, no figure"
+  quit
+end
+let above = index - 1
+let share = ln(density[above] / level) / ln(density[above] / density[index])
+let fcorner_khz = frequency[above] * (frequency[index] / frequency[above]) ^ share / 1e3
+echo "fcorner_khz = $&fcorner_khz"
+
+save v(oap) v(oan) v(lap) v(lan) v(cma) v(cmai) v(bop) v(bon) v(bip) v(cmb) v(vcmb)
++ i(vtp) i(vtn) i(vtc) i(vdda) i(vddb) i(vddx) v(vdda)
 
 * ------------------------------------------------------------------------------
 * Operating point from a short transient
@@ -99,50 +113,23 @@ tran 10n 2u
 let last = length(time) - 1
 let supply = v(vdda)[last]
 set supply = "$&supply"
-let vos = (v(oap)[last] - v(oan)[last]) / 3 * 1e3
 let cm_a = (v(oap)[last] + v(oan)[last]) / 2
 let cm_b = (v(bop)[last] + v(bon)[last]) / 2
-let itail = (@n.xa.xmt1.nsg13_lv_nmos[ids][last] + @n.xa.xmt2.nsg13_lv_nmos[ids][last]
-+ + @n.xa.xmt3.nsg13_lv_nmos[ids][last] + @n.xa.xmt4.nsg13_lv_nmos[ids][last]) * 1e6
-let iout = abs(@n.xa.xm2p.nsg13_lv_pmos[ids][last]) * 1e6
-let icmfb = (@n.xa.xmct1.nsg13_lv_nmos[ids][last] + @n.xa.xmct2.nsg13_lv_nmos[ids][last]) * 1e6
-let isu = (abs(@n.xa.xmsu.nsg13_lv_pmos[ids][last]) + @n.xa.xmsp.nsg13_lv_nmos[ids][last]
-+ + @n.xa.xmsn.nsg13_lv_nmos[ids][last]) * 1e6
+
+* A dead op-amp ends the run here, so its rows have no figure to pass.
+let cm_error = max(abs(cm_a - v(vcmb)[last]), abs(cm_b - v(vcmb)[last]))
+if cm_error gt 0.05
+  echo "guard failed: output common modes $&cm_a V and $&cm_b V, no figure"
+  quit
+end
 let ibias_total = -i(vddx)[last] * 1e6
 let iopamp = -i(vdda)[last] * 1e6
 let itotal = -(i(vdda)[last] + i(vddb)[last] + i(vddx)[last]) * 1e6
-let tailvds = @n.xa.xmt1.nsg13_lv_nmos[vds][last]
-let tailvdss = @n.xa.xmt1.nsg13_lv_nmos[vdss][last]
-let pairgmid = @n.xa.xmip1.nsg13_lv_nmos[gm][last] / @n.xa.xmip1.nsg13_lv_nmos[ids][last]
-let pairvgs = @n.xa.xmip1.nsg13_lv_nmos[vgs][last]
-let pairvth = @n.xa.xmip1.nsg13_lv_nmos[vth][last]
-let iib1 = @n.xa.xmrefc.nsg13_lv_nmos[ids][last] * 1e6
-let iib2 = @n.xb.xmrefc.nsg13_lv_nmos[ids][last] * 1e6
-echo "vos_mv = $&vos"
 echo "cm_a_v = $&cm_a"
 echo "cm_b_v = $&cm_b"
-echo "i_tail_ua = $&itail"
-echo "i_out_ua = $&iout"
-echo "i_cmfb_ua = $&icmfb"
-echo "i_startup_ua = $&isu"
 echo "i_bias_ua = $&ibias_total"
 echo "i_opamp_ua = $&iopamp"
 echo "i_total_ua = $&itotal"
-echo "tail_vds_v = $&tailvds"
-echo "tail_vdsat_v = $&tailvdss"
-echo "pair_gm_id = $&pairgmid"
-echo "pair_vgs_v = $&pairvgs"
-echo "pair_vth_v = $&pairvth"
-echo "i_ib1_ua = $&iib1"
-echo "i_ib2_ua = $&iib2"
-let vo1 = v(xa.o1p)[last]
-let vpload = v(xa.pload)[last]
-let vsu = v(xa.su)[last]
-let vib1 = v(ib1)[last]
-echo "o1_v = $&vo1"
-echo "pload_v = $&vpload"
-echo "su_v = $&vsu"
-echo "ib1_v = $&vib1"
 
 * ------------------------------------------------------------------------------
 * Open-loop gain of op-amp B with the second op-amp's load
@@ -226,15 +213,15 @@ alter itc acmag = 0
 * ------------------------------------------------------------------------------
 * Start from the dead state
 * ------------------------------------------------------------------------------
-* Every node starts at 0 V and the supplies ramp in 10 us while vcm sits at
-* the input common mode. The virtual ground is dropped to 0 V so that no
+* Every node starts at 0 V and the supplies ramp in 10 us while the inputs
+* sit at the common mode. The virtual ground is dropped to 0 V so that no
 * load resistor lifts the outputs.
 alter vgnd dc = 0
 alter @vdda[pwl] = [ 0 0 10u $supply ]
 alter @vddb[pwl] = [ 0 0 10u $supply ]
 alter @vddx[pwl] = [ 0 0 10u $supply ]
 tran 20n 60u uic
-let cmerr = abs((v(bop) + v(bon)) / 2 - v(vcm))
+let cmerr = abs((v(bop) + v(bon)) / 2 - v(vcmb))
 let last = length(time) - 1
 meas tran tcross when cmerr=5m cross=last
 let settle = tcross * 1e6 - 10
@@ -242,9 +229,7 @@ if settle < 0
   let settle = 0
 end
 let deadcm = (v(bop)[last] + v(bon)[last]) / 2
-let deadcma = (v(oap)[last] + v(oan)[last]) / 2
 echo "dead_cm_v = $&deadcm"
-echo "dead_cm_a_v = $&deadcma"
 echo "dead_settle_us = $&settle"
 .endc
 

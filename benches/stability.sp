@@ -35,7 +35,7 @@ foreach index 1 2
   alter v.xdut.vdm{$index}p acmag = 1
   alter v.xdut.vdm{$index}n acmag = 1
   alter v.xdut.vdm{$index}n acphase = 180
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let vx = (v($amp_p) - v($amp_n)) / 2
   let loop_v = -vx / (vx + 1)
   set voltage_run = $curplot
@@ -45,7 +45,7 @@ foreach index 1 2
   alter i.xdut.idm{$index}p acmag = 1
   alter i.xdut.idm{$index}n acmag = 1
   alter i.xdut.idm{$index}n acphase = 180
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ix = (i(v.xdut.vdm{$index}p) - i(v.xdut.vdm{$index}n)) / 2
   let loop_i = (1 + ix) / (-ix)
   alter i.xdut.idm{$index}p acmag = 0
@@ -65,14 +65,14 @@ foreach index 1 2
 
   * common-mode loop, from the sensed common mode into the CMFB input
   alter v.xdut.vcm{$index} acmag = 1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let vx = v(xdut.cm{$index}_sense)
   let loop_v = -vx / (vx + 1)
   set voltage_run = $curplot
   alter v.xdut.vcm{$index} acmag = 0
 
   alter i.xdut.icm{$index} acmag = 1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ix = i(v.xdut.vcm{$index})
   let loop_i = (1 + ix) / (-ix)
   alter i.xdut.icm{$index} acmag = 0
@@ -81,6 +81,9 @@ foreach index 1 2
   let loop = (loop_v * loop_i - 1) / (loop_v + loop_i + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  let cm_re = real(loop)
+  let cm_im = imag(loop)
+  wrdata cmloop{$index}.dat cm_re cm_im
   meas ac ugf_cm{$index} when loop_db = 0 fall = 1
   meas ac phase_cm{$index} find loop_deg at = ugf_cm{$index}
   let pm = 180 + phase_cm{$index}

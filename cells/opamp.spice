@@ -103,11 +103,16 @@ xmbn7    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
+* The nulling resistor is kept below about 1/gm1 of the pair. Above the zero
+* the loop gain flattens at gm1 Rz times the feedback factor, and with the
+* earlier 6 kohm that shelf stayed above unity when cold and fast, which
+* pushed the crossover out to 50 MHz. The larger Miller capacitor buys back
+* the margin that op-amp 2 loses with 2 pF on its outputs.
 * The bottom plate sits on the output, the low-impedance side.
-xrzp     o1p   zp    vss        rppd w=1u l=22.8u                                        $ 6 kohm, zero near the loop crossover
-xrzn     o1n   zn    vss        rppd w=1u l=22.8u
-xccp     zp    voutp            cap_cmim w=34.6u l=34.6u                                   $ 1.8 pF, loop crossover 17 to 27 MHz
-xccn     zn    voutn            cap_cmim w=34.6u l=34.6u
+xrzp     o1p   zp    vss        rppd w=1u l=16u                                          $ 4.2 kohm
+xrzn     o1n   zn    vss        rppd w=1u l=16u
+xccp     zp    voutp            cap_cmim w=39u l=39u                                     $ 2.3 pF, loop crossover 11 to 25 MHz
+xccn     zn    voutn            cap_cmim w=39u l=39u
 
 * ------------------------------------------------------------------------------
 * Output common-mode sense
@@ -143,20 +148,5 @@ xmsu     su    vss   vdd   vdd  sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p
 xmss     su    cms   vss   vss  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ sense
 xmsp     o1p   su    vss   vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn     o1n   su    vss   vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-xw1      o1p    vss  cparasitic c=8f
-xw2      o1n    vss  cparasitic c=8f
-xw3      tail   vss  cparasitic c=6f
-xw4      pload  vss  cparasitic c=5f
-xw5      nbias  vss  cparasitic c=5f
-xw6      ib     vss  cparasitic c=5f
-xw7      cms    vss  cparasitic c=3f
-xw8      cmtail vss  cparasitic c=3f
-xw9      su     vss  cparasitic c=2f
-xw10     zp     vss  cparasitic c=3f
-xw11     zn     vss  cparasitic c=3f
 
 .ends opamp

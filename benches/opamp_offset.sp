@@ -1,0 +1,37 @@
+opamp offset: input offset of op-amp A in the first integrator
+* ==============================================================================
+* opamp_offset.sp            Op-amp input offset in the first integrator
+* ==============================================================================
+* The integrating capacitors carry no DC, so op-amp A sits in the resistor
+* network alone. The noise gain is 3 at DC, with the input and op-amp 2's
+* output held at the common mode, so the output offset over 3 is the input
+* offset of the op-amp together with its share of resistor mismatch.
+
+vdda     vdda   0      dc {vdd}
+vddx     vddx   0      dc {vdd}
+ibs      vddx   bref   dc {ibias}
+vgnd     vgnd   0      dc {vicm}
+vainp    asrcp  0      dc {vicm}
+vainn    asrcn  0      dc {vicm}
+
+xbias    bref ib1 ib2 vddx 0                          bias
+xa       san sap oap oan acm cma cma ib1 vdda 0       opamp
+rasp     asrcp  ainp   {rsrc}
+rasn     asrcn  ainn   {rsrc}
+xanet    ainp ainn acm sap san oap oan vgnd vgnd vgnd vgnd 0   aafnet
+
+.control
+set num_threads=1
+save v(oap) v(oan) v(vgnd)
+tran 20n 5u
+let last = length(time) - 1
+let cm_a = (v(oap)[last] + v(oan)[last]) / 2
+if abs(cm_a - v(vgnd)[last]) gt 0.05
+  echo "guard failed: output common mode $&cm_a V, no figure"
+  quit
+end
+let vos_mv = (v(oap)[last] - v(oan)[last]) / 3 * 1e3
+echo "vos_mv = $&vos_mv"
+.endc
+
+.end
