@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cutoff, loop, noise, spectrum, wrdata
+from . import cutoff, icmr, loop, noise, spectrum, wrdata
 
 # points per 20 kHz period, 10 ns at the 1 MHz tone
 FUNCTION_POINTS = 5000
@@ -72,8 +72,17 @@ def run_stability(folder, arguments):
         print(f"f_down_cm{index}_khz = {margin.frequency_hz / 1e3:.3f}")
 
 
+def run_icmr(folder, arguments):
+    for direction, name in (("up", "icm_high_v"), ("down", "icm_low_v")):
+        time, (cm_in, cm_out, vin, vout) = wrdata.read(folder / f"icmr_{direction}.dat", 4)
+        found = icmr.edge(time, cm_in, cm_out, vin, vout, arguments.tone)
+        if not found.reached:
+            print(f"{name}: the filter still works at the end of the ramp, {found.common_mode_v:.3f} V")
+        print(f"{name} = {found.common_mode_v:.3f}")
+
+
 MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "function": run_function, "noise": run_noise,
-            "stability": run_stability}
+            "stability": run_stability, "icmr": run_icmr}
 
 
 def main(argv=None):
@@ -83,6 +92,7 @@ def main(argv=None):
     parser.add_argument("--f0", type=float, default=20e3, help="THD fundamental in Hz")
     parser.add_argument("--f1", type=float, default=20e3, help="passband tone in Hz")
     parser.add_argument("--f2", type=float, default=1e6, help="stopband tone in Hz")
+    parser.add_argument("--tone", type=float, default=100e3, help="common-mode range tone in Hz")
     arguments = parser.parse_args(argv)
 
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
