@@ -8,21 +8,22 @@
 .subckt opamp vinp vinn voutp voutn vcm cms cmi ib vdd vss
 
 * ------------------------------------------------------------------------------
-* Reference and self-biased cascode
+* Reference
 * ------------------------------------------------------------------------------
-* The 36 kohm drop sets the cascode gate 0.18 V above the mirror gate, which
-* keeps the unit saturated and leaves the 0.4 V low output swing at slow_cold.
-xmref    nref  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ unit, gm/ID 13.6
-xmrefc   nbias ib    nref  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ cascode, gm/ID 20
+* A plain diode under a 36 kohm drop, which sets the sink cascode gate 0.18 V
+* above the mirror gate. A cascode in the reference would need its VDS and the
+* diode's to add up to one VGS, which at fast_hot is less than their two
+* VDsat, so it left saturation there. The diode's VDS now sits near the
+* tail's, which keeps the tail within 6 % of its unit current.
+xmref    nbias nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ unit, gm/ID 13.6
 xrref    ib    nbias vss        rppd w=0.5u l=69u
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-* Tail from four units, 21.6 uA at typical because its drain sits 0.17 V above
-* the reference's. The pair runs at gm/ID 25 (31 at slow_cold, with VGS within
-* 5 mV of threshold); 576 um2 per side gives sigma(Vos) of 0.32 to 0.34 mV
-* together with the loads.
+* Tail from four units, 20.5 uA at typical. The pair runs at gm/ID 25 (31 at
+* slow_cold, with VGS within 5 mV of threshold); 576 um2 per side gives
+* sigma(Vos) of about 0.33 mV together with the loads and the network.
 xmt1     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmt2     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmt3     tail  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
@@ -126,14 +127,14 @@ xcsn     cms   voutn            cap_cmim w=14.1u l=14.1u
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 * The cmi side diode alone drives the loads, so the loop can take their
-* current from zero to twice the nominal 10 uA per side. The wide pair sits
-* below the input pair's VGS, which lifts its tail by about 50 mV and evens
-* out the DIBL error of the mirrors, keeping the output CM within 2.5 mV of
-* vcm.
+* current from zero to twice the nominal 10 uA per side. The pair is kept
+* narrow so that its VGS lowers its tail enough to hold it saturated at ff,
+* 85 C and 1.08 V, where the diode above it leaves the least room. In weak
+* inversion its gm hardly depends on its width.
 xmct1    cmtail nbias vss  vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmct2    cmtail nbias vss  vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmc1     pload cmi   cmtail vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u    $ gm/ID 28
-xmc2     pcm   vcm   cmtail vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xmc1     pload cmi   cmtail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ gm/ID 27
+xmc2     pcm   vcm   cmtail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmd1     pload pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmd2     pcm   pcm   vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
