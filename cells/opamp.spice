@@ -118,8 +118,9 @@ xccn     zn    voutn            cap_cmim w=39u l=39u
 * ------------------------------------------------------------------------------
 * Output common-mode sense
 * ------------------------------------------------------------------------------
-xrsp     voutp cms   vss        rppd w=0.5u l=770u                                       $ 400 kohm, 8 times the filter load
-xrsn     voutn cms   vss        rppd w=0.5u l=770u
+* Serpentines of 38 legs, with l the length of one leg as the PDK cell draws it
+xrsp     voutp cms   vss        rppd w=0.5u l=19.555u b=37                              $ 400 kohm, 8 times the filter load
+xrsn     voutn cms   vss        rppd w=0.5u l=19.555u b=37
 xcsp     cms   voutp            cap_cmim w=14.1u l=14.1u                                 $ 300 fF bypass, keeps the CM loop above 60 deg
 xcsn     cms   voutn            cap_cmim w=14.1u l=14.1u
 
