@@ -6,8 +6,10 @@
 ================
 
 The plan of the filter was reviewed before design work, and a second reading of the plan and the
-specification added one case. Every finding below changed the plan or the benches, and none eased a
-limit. The table gives the failing case, its severity, the fix and the test or run that covers it.
+specification added one case (S1). The first transistor design was then read as netlists and
+waveforms, run at the crossings of the specification's ranges and stressed in transient, which gave
+findings L1 to L8. Every finding below changed the design or the benches, and none eased a limit.
+The table gives the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,8 @@ limit. The table gives the failing case, its severity, the fix and the test or r
      - The cutoff error terms add to 5.2 %, not 4.5 %, at a process point between codes 0 and 1.
      - low
      - Target restated for each case.
-     - Row cutoff. The crossings of transistor against passive corners are not run yet.
+     - Row cutoff. The crossings of transistor against passive corners (``make crossings``,
+       recorded in the crossings record).
    * - S1
      - A filter with R2 at half its value has Q = 1. Re-centred by a larger Cu, its -3 dB point is
        250 kHz and trim holds it there, while the passband peaks by 1.25 dB. No binding row sees it.
@@ -90,3 +93,62 @@ limit. The table gives the failing case, its severity, the fix and the test or r
        within 0.3 dB of unity and the peaking below 0.3 dB.
      - Rows peaking and passband_gain of ``signoff/aaf.toml``. Planted fault
        ``tests/faults/r2_halved_recentred.patch`` must fail peaking.
+   * - L1
+     - At ff, 1.32 V, -40 C with rppd and cap_cmim at wcs (code 0) op-amp 1 had 51.4 deg in its
+       loop. The 6 kohm nulling resistor put the loop gain above its zero on a shelf of
+       gm1 Rz times the feedback factor, which stayed above unity when cold, so the crossover moved
+       out to 50 MHz.
+     - high
+     - Nulling resistor 4.2 kohm, kept below 1/gm1 of the pair, and Miller capacitor 2.3 pF. The
+       corner fast_cold was added to the locked corners.
+     - Every row of ``signoff/aaf.toml`` at fast_cold. Rows pm_dm1 to pm_cm2 at every corner.
+   * - L2
+     - With the SAR ADC's sampling switch open, op-amp 2 drives only its wiring, and no bench ran the
+       filter without its 2 pF.
+     - medium
+     - The stability bench also runs with cload at 0.
+     - Own rows pm_dm2_open and pm_cm2_open at every corner.
+   * - L3
+     - The op-amp testbench read device vectors, which vanish once the op-amp is extracted, so every
+       op-amp figure would have become an ngspice error.
+     - medium
+     - ``benches/opamp.sp`` probes nets and pin currents only. Device prints moved to the
+       operating-point survey (``make survey``, schematic only).
+     - Row opamp_pm of ``signoff/opamp.toml`` on the extracted op-amp.
+   * - L4
+     - Op-amp A of the op-amp testbench carried a 2 pF load that op-amp 1 never carries, which hid
+       the L1 case.
+     - medium
+     - Op-amp A sits in the filter's own resistor network with its trimcap pair, at the code of the
+       shared trim search, and without the 2 pF.
+     - Row opamp_pm at fast_cold.
+   * - L5
+     - Each common-mode loop closes around an inner positive loop through the network and the pair
+       tails, so it is conditionally stable. At slow_cold an input common mode above about 0.83 V
+       latches the outputs to the rail.
+     - low
+     - The downward gain margin of each common-mode loop is measured and held to 20 dB. The input
+       common-mode range is stated in the datasheet. A first stage with a low common-mode gain
+       (a cascoded tail) was not taken in this rework, because the tail node sits at 0.29 V at
+       slow_cold and two devices with a VDsat near 0.12 V each would have to share it.
+     - Own rows gm_down_cm1 and gm_down_cm2 at every corner. ``make icmr`` for the datasheet range.
+   * - L6
+     - The stretch row on the op-amp's systematic offset reads zero by construction.
+     - low
+     - Replaced by the op-amp's input offset sigma over 30 samples.
+     - Stretch row opamp_offset_sigma (0.38 mV) with ``benches/opamp_offset.sp``.
+   * - L7
+     - The PMOS trim switch is weakest at 1.32 V, where back bias grows while its VSG stays at
+       0.6 V. The 4 Cu group read 4.47 kohm at ss, -40 C and 1.32 V.
+     - low
+     - A 4 um NMOS in parallel with each unit's PMOS, gated by the on signal.
+     - Stretch row trim_switch at 1.08 V and at 1.32 V at every corner.
+   * - L8
+     - The op-amp's reference cascode left saturation at fast_hot (105 mV below VDsat), and the
+       CMFB pair was 7 mV out of saturation at ff, 85 C, 1.08 V.
+     - low
+     - The reference is a plain diode under the resistor drop, since a cascode there needs its VDS and
+       the diode's to add up to one VGS, which at fast_hot is less than their two VDsat. The CMFB
+       pair is 8/0.5 um instead of 32/0.5 um, which lowers its tail.
+     - ``make survey`` at every corner (saturation margin of every device), and the crossing
+       ff, 85 C, 1.08 V of ``make crossings``.
