@@ -2,20 +2,33 @@
 # Makefile                   Build, simulate and sign off the filter
 # ==============================================================================
 
-SIGNOFF  ?= signoff
-PYTHON   ?= python3
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS  := typ slow_cold fast_hot
+SIGNOFF    ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all sim test pytest signoff pending tables blocks
+.PHONY: all gds sim test pytest signoff pending tables blocks survey crossings icmr layout-png
 
-all: sim
+all: gds sim
+
+# ------------------------------------------------------------------------------
+# Op-amp layout
+# ------------------------------------------------------------------------------
+# The kit's PCells run in KLayout's Python, the assembly in gdstk.
+
+gds:
+	$(PYTHON_EXE) layout/devices.py
+	$(PYTHON) layout/opamp.py
+
+layout-png: gds
+	$(PYTHON_EXE) layout/png.py
 
 # ------------------------------------------------------------------------------
 # Filter at typical
 # ------------------------------------------------------------------------------
 
-sim:
+sim: gds
 	$(SIGNOFF) sim signoff/aaf.toml cutoff --corner typ
 	$(SIGNOFF) sim signoff/aaf.toml function --corner typ
 
@@ -28,7 +41,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -45,8 +58,19 @@ pending:
 tables:
 	$(PYTHON) sizing/gmid.py
 
-blocks:
+blocks: gds
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/aaf.toml opamp --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim signoff/aaf.toml trimcap --corner $$corner || exit 1; \
+	done
+
+survey:
+	$(PYTHON) benches/survey.py --signoff $(SIGNOFF) --config benches/aids.toml
+
+crossings: gds
+	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml
+
+icmr: gds
+	@for corner in slow_cold fast_hot; do \
+	  $(SIGNOFF) sim benches/aids.toml icmr --corner $$corner || exit 1; \
 	done

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# devices.py                 Kit PCells for the op-amp layout
+# ==============================================================================
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build/layout/devices.gds"
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+
+def main():
+    # device list from the size table of opamp.py
+    listing = subprocess.run(["python3", str(ROOT / "layout/opamp.py"), "--pcells"],
+                             check=True, capture_output=True, text=True).stdout
+    requests = json.loads(listing)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name, (device, parameters) in sorted(requests.items()):
+        # The kit's PCells are run one at a time, each turned static under its own name.
+        variant = layout.create_cell(device, "SG13_dev", parameters)
+        if variant is None:
+            sys.exit(f"devices: PCell {device} {parameters} failed")
+        static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+        static.name = name
+        layout.delete_cell(variant.cell_index())
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(OUTPUT), options)
+    print(f"devices: {len(requests)} cells in {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
