@@ -83,10 +83,12 @@ The following testbench faults were met and fixed.
 The common-mode loop gain measured at the cms-to-cmi break has 35 dB at -179.5 degrees at 1 kHz.
 The output common mode returns to the input pairs through the resistor network, which closes an
 inner positive loop that the break leaves closed (a break with a large L and C showed cms moving in
-phase with cmi, with a gain of 59). The closed loop is
-stable (its Nyquist plot encircles -1 once counter-clockwise), but the unwrapped phase can start on
-either side of 180 degrees, so the stability testbench wraps the margin into (-180, 180]. The inner
-loop is not removed yet. It is listed in ``signoff/pending`` under cm-inner-loop.
+phase with cmi, with a gain of 59). The closed loop is stable (its Nyquist plot encircles -1 once
+counter-clockwise), but the unwrapped phase can start on either side of 180 degrees, so the
+stability testbench wraps the margin into (-180, 180]. The inner loop is kept. The stability bench
+now measures how far each common-mode loop gain may fall before the loop turns unstable, and own
+rows hold that downward gain margin to 20 dB at every corner (34.7 to 45.1 dB on the schematic,
+``signoff sim`` of the stability bench at each corner).
 
 1.9 Flicker corner near 40 kHz
 ------------------------------
@@ -96,3 +98,37 @@ flicker corner lies near 40 kHz against the 5 kHz target. The PMOS loads dominat
 PDK's PMOS flicker noise per area is about twice the NMOS figure, and larger loads cost phase in
 the common-mode loop and saturation margin at fast_hot (an L = 3 um load left saturation there).
 No fix is kept yet. The noise row holds, with 29.2 and 20.0 uVrms from the two op-amps at typ.
+
+1.10 Op-amp 1 under 55 degrees at fast_cold
+-------------------------------------------
+
+At ff, 1.32 V and -40 C with rppd and cap_cmim at wcs, op-amp 1 had 51.4 degrees at a 50 MHz
+crossover. Above the zero of the 6 kohm nulling resistor the loop gain levels out at gm1 Rz times
+the feedback factor, and with the pair's gm highest when cold that level stayed above unity, so the
+crossover ran out to the next poles. A sweep of the nulling resistor from 1.8 to 6 kohm at the four
+corners (stability bench, schematic) showed the trade: below about 4 kohm op-amp 2 with its 2 pF
+lost margin at slow_cold (48 degrees at 2.6 kohm), above about 5 kohm op-amp 1 lost it at
+fast_cold. The resistor is now 4.2 kohm and the Miller capacitor 2.3 pF instead of 1.8 pF, which
+gave 67 to 92 degrees in the differential loops and 65 to 80 degrees in the common-mode loops at
+every corner on the schematic, with and without the 2 pF load (after the changes of 1.12).
+
+1.11 Trim switch weak at 1.32 V
+-------------------------------
+
+The PMOS trim switch sized at 1.08 V read 4.47 kohm for the 4 Cu group at ss, -40 C and 1.32 V with
+the 50 mV allowance, against 2.1 kohm. Its VSG is held at 0.6 V by the summing node, so a higher
+supply only adds back bias. A 4 um NMOS gated by the on signal now sits in parallel with each unit's
+PMOS and brings that case to 289 ohm, while 1.08 V stays at 1.60 kohm (trimcap bench at slow_cold,
+both supplies).
+
+1.12 Reference cascode and CMFB pair out of saturation
+------------------------------------------------------
+
+The operating-point survey showed the op-amp's reference cascode 105 mV below its VDsat at fast_hot
+and the CMFB pair 5 mV below it at ff, 85 C, 1.08 V. In the self-biased reference the VDS of the
+cascode and of the diode under it add up to the diode's VGS, 259 mV at fast_hot, while their two
+VDsat add up to 338 mV. Longer mirror units (4/8 um) raised the VGS but also the VDsat and still
+left the cascode 93 mV short. The reference is now a plain diode under the 36 kohm drop, and the
+CMFB pair is 8/0.5 um instead of 32/0.5 um, which lowers its tail by 45 mV and gives it 38 mV of
+margin at that crossing. The second-stage sinks now run 4 to 9 % below their unit current, and the
+output common mode sits 3.8 mV above vcm at typ instead of 1.8 mV.

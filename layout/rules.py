@@ -252,11 +252,46 @@ def spacing_counts(layout, cell):
 
 
 # ------------------------------------------------------------------------------
+# Netlist of the same layout
+# ------------------------------------------------------------------------------
+
+def port_labels(layout, cell):
+    """Text labels placed in the top cell itself, which name its ports."""
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    return labels
+
+
+def check_netlist(layout, cell, path):
+    """The extracted netlist must hold this cell with exactly the ports labelled in the GDS."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    ports = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell.name:
+            ports = set(words[2:])
+            break
+    if ports is None:
+        raise RuleError(f"{path}: no subcircuit {cell.name}")
+    labels = port_labels(layout, cell)
+    if ports != labels:
+        raise RuleError(f"{path}: ports of {cell.name} {sorted(ports)} differ from the labels of the GDS "
+                        f"{sorted(labels)}, so the netlist is not of this layout")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def measure(path, cell_name):
+def measure(path, cell_name, netlist=None):
     layout, cell = load(path, cell_name)
+    if netlist is not None:
+        check_netlist(layout, cell, netlist)
     figures = {"lub_worst_um": lub_worst_um(layout, cell)}
     figures.update(spacing_counts(layout, cell))
     figures["space_violations"] = sum(figures[rule.figure] for rule in SPACING_RULES)
@@ -267,10 +302,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b tie distance and wide-metal spacing of a GDS cell")
     parser.add_argument("gds", help="layout file")
     parser.add_argument("--cell", required=True, help="cell to flatten and measure")
+    parser.add_argument("--netlist", help="netlist extracted from the same layout, whose ports must match")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(arguments.gds, arguments.cell)
+        figures = measure(arguments.gds, arguments.cell, arguments.netlist)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

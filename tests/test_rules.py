@@ -145,3 +145,50 @@ def test_missing_cell(tmp_path):
     assert result.returncode != 0
     assert "no cell named absent_top" in result.stderr
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Netlist of the same layout
+# ------------------------------------------------------------------------------
+
+def labelled(path, *ports):
+    """The 19 um latch-up case with port labels on Metal1 in cell TOP."""
+    build(path, case(LATCHUP, "tie_at_19um"))
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.layer(*LAYERS["metal1"])
+    for number, port in enumerate(ports):
+        layout.cell("TOP").shapes(index).insert(db.DText(port, db.DTrans(db.DVector(number, 0))))
+    layout.write(str(path))
+    return path
+
+
+def test_netlist_with_the_labelled_ports(tmp_path):
+    path = labelled(tmp_path / "cell.gds", "a", "b", "vss")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* extracted\n.subckt TOP b a vss\nR1 a b 1k\n.ends\n")
+    result = run_script(path, "--cell", "TOP", "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert "lub_worst_um = 19.0" in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt TOP a b\n.ends\n", "differ from the labels"),
+    (".subckt TOP a b vss vdd\n.ends\n", "differ from the labels"),
+    (".subckt OTHER a b vss\n.ends\n", "no subcircuit TOP"),
+])
+def test_netlist_of_another_layout_fails(tmp_path, text, message):
+    path = labelled(tmp_path / "cell.gds", "a", "b", "vss")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(text)
+    with pytest.raises(rules.RuleError, match=message):
+        rules.measure(path, "TOP", netlist)
+    result = run_script(path, "--cell", "TOP", "--netlist", netlist)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = labelled(tmp_path / "cell.gds", "a")
+    with pytest.raises(rules.RuleError, match="no such netlist"):
+        rules.measure(path, "TOP", tmp_path / "absent.spice")
