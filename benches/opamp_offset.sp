@@ -30,6 +30,7 @@ if abs(cm_a - v(vgnd)[last]) gt 0.05
   echo "guard failed: output common mode $&cm_a V, no figure"
   quit
 end
+echo "cm_a_v = $&cm_a"
 let vos_mv = (v(oap)[last] - v(oan)[last]) / 3 * 1e3
 echo "vos_mv = $&vos_mv"
 .endc

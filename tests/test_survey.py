@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_survey.py             Survey printout and table
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import survey  # noqa: E402
+
+
+def device(name, cell):
+    return survey.Device(tuple(name.split(".")), cell, "sg13_lv_nmos")
+
+
+FOUND = [device("xbias.xmni", "bias"), device("xop1.xmt1", "opamp"),
+         device("xop1.xm2p", "opamp"), device("xc1p.xs0", "trimcap")]
+ROLES = {"xc1p.xs0": "switch"}
+
+
+def test_printout_gives_margin():
+    printout = survey.read_printout((CASES / "survey_run.log").read_text())
+    assert sorted(printout) == sorted(d.name for d in FOUND)
+    figures = survey.figures(printout["xbias.xmni"])
+    assert figures["margin"] == pytest.approx(0.05)
+    assert figures["overdrive"] == pytest.approx(0.08)
+    assert figures["id"] == pytest.approx(5e-6)
+
+
+def test_low_device_listed_first_and_switch_not_judged():
+    printout = survey.read_printout((CASES / "survey_run.log").read_text())
+    text, failed = survey.table(FOUND, ROLES, ["typ"], {"typ": printout})
+    low = text.split("## 2.")[0]
+    assert not failed
+    assert "| xop1.xmt1 | typ | -90.0 |" in low
+    assert "xc1p.xs0" not in low and "xbias.xmni" not in low
+    assert "| xc1p.xs0 | typ | 1.0 | 50.0 | -49.0 |" in text
+
+
+def test_missing_device_shows_failed():
+    printout = survey.read_printout((CASES / "survey_run.log").read_text())
+    del printout["xop1.xm2p"]
+    text, failed = survey.table(FOUND, ROLES, ["typ", "fast_hot"], {"typ": printout, "fast_hot": None})
+    assert failed
+    assert "| xop1.xm2p | typ | FAILED |" in text
+    assert "| xbias.xmni | fast_hot | FAILED |" in text
+
+
+def test_garbled_device_line_fails():
+    with pytest.raises(ValueError, match="xop1.xmt1"):
+        survey.read_printout((CASES / "survey_garbled.log").read_text())
