@@ -68,7 +68,7 @@ survey:
 	$(PYTHON) benches/survey.py --signoff $(SIGNOFF) --config benches/aids.toml
 
 crossings: gds
-	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml
+	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 6
 
 icmr: gds
 	@for corner in slow_cold fast_hot; do \

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import itertools
 import re
 import sys
@@ -170,6 +171,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run the block benches at the crossing corners")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, each in its own folder")
     parser.add_argument("benches", nargs="*", default=BENCHES)
     arguments = parser.parse_args(argv)
     start = time.monotonic()
@@ -183,30 +185,39 @@ def main(argv=None):
     rows = limits(specification)
     known = labels(specification)
 
+    pairs = [(bench, crossing) for bench in arguments.benches for crossing in crossings]
+
+    def run(pair):
+        bench, crossing = pair
+        return simulate(arguments.signoff, [arguments.config, bench, "--corner", crossing],
+                        BUILD / bench / crossing)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        finished = dict(zip(pairs, pool.map(run, pairs)))
+
     results = {}
     notes = []
-    for bench in arguments.benches:
-        for crossing in crossings:
-            out = BUILD / bench / crossing
-            result = simulate(arguments.signoff,
-                              [arguments.config, bench, "--corner", crossing], out)
-            if result.returncode != 0:
-                notes.append(f"{bench} at {crossing}: signoff sim exited {result.returncode}: "
-                             f"{complaint(result)}")
-                results[bench, crossing] = None
-                continue
-            try:
-                results[bench, crossing] = read_runs(ROOT / out / "spec" / bench, crossing, known)
-            except (OSError, ValueError) as error:
-                notes.append(f"{bench} at {crossing}: {error}")
-                results[bench, crossing] = None
+    for bench, crossing in pairs:
+        result = finished[bench, crossing]
+        if result.returncode != 0:
+            notes.append(f"{bench} at {crossing}: signoff sim exited {result.returncode}: "
+                         f"{complaint(result)}")
+            results[bench, crossing] = None
+            continue
+        try:
+            results[bench, crossing] = read_runs(ROOT / BUILD / bench / crossing / "spec" / bench,
+                                                 crossing, known)
+        except (OSError, ValueError) as error:
+            notes.append(f"{bench} at {crossing}: {error}")
+            results[bench, crossing] = None
 
     body, failed = table(arguments.benches, crossings, results, rows)
     text = "\n".join([
         "# Block benches at the crossings", "",
         "Written by `make crossings`, which ran `%s sim %s BENCH --corner CROSSING` for %s at "
-        "every crossing below, one run at a time, on tree %s, in %.0f s." % (
-            arguments.signoff, arguments.config, ", ".join(arguments.benches), tree_text(tree),
+        "every crossing below, %d runs at a time, on tree %s, in %.0f s." % (
+            arguments.signoff, arguments.config, ", ".join(arguments.benches), arguments.jobs,
+            tree_text(tree),
             time.monotonic() - start),
         "",
         "## 1. Crossings", "",

@@ -3,7 +3,7 @@
 * ==============================================================================
 * Sizes come from the tables of sizing/gmid.py, with gm/ID at tt 27 C. Every
 * mirror ratio is built from separate units equal to its reference: NMOS 8/4 um
-* (ng=2) from the diode at pin ib, PMOS 4/2 um from the CMFB diode.
+* (ng=2) from the diode at pin ib, PMOS 8/2 um (ng=2) from the CMFB diode.
 
 .subckt opamp vinp vinn voutp voutn vcm cms cmi ib vdd vss
 
@@ -58,11 +58,14 @@ xmin12   o1n   vinn  tail  vss  sg13_lv_nmos w=12u l=4u ng=3 as=2.88p ad=2.88p p
 * ------------------------------------------------------------------------------
 * First-stage loads
 * ------------------------------------------------------------------------------
-* Two PMOS units per side at gm/ID 7.7, gate driven by the CMFB only.
-xmlp1    o1p   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlp2    o1p   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmln1    o1n   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmln2    o1n   pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Two PMOS units per side at gm/ID 10, gate driven by the CMFB only. The
+* units are wide so that the diode's VSG comes close to the loads' VDS, which
+* is the second stage's VSG. The loads then copy the diode without a DIBL
+* error, which would otherwise show as output common-mode offset.
+xmlp1    o1p   pload vdd   vdd  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmlp2    o1p   pload vdd   vdd  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmln1    o1n   pload vdd   vdd  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmln2    o1n   pload vdd   vdd  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * ------------------------------------------------------------------------------
 * Second stage
@@ -128,16 +131,15 @@ xcsn     cms   voutn            cap_cmim w=14.1u l=14.1u
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 * The cmi side diode alone drives the loads, so the loop can take their
-* current from zero to twice the nominal 10 uA per side. The pair is kept
-* narrow so that its VGS lowers its tail enough to hold it saturated at ff,
-* 85 C and 1.08 V, where the diode above it leaves the least room. In weak
-* inversion its gm hardly depends on its width.
+* current from zero to twice the nominal 10 uA per side. At 16/0.5 um the
+* pair's VGS keeps its tail low enough for it to stay saturated at ff, 85 C
+* and 1.08 V, where it has the least room.
 xmct1    cmtail nbias vss  vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmct2    cmtail nbias vss  vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmc1     pload cmi   cmtail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    $ gm/ID 27
-xmc2     pcm   vcm   cmtail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmd1     pload pload vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd2     pcm   pcm   vdd   vdd  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmc1     pload cmi   cmtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u    $ gm/ID 27
+xmc2     pcm   vcm   cmtail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmd1     pload pload vdd   vdd  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmd2     pcm   pcm   vdd   vdd  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * ------------------------------------------------------------------------------
 * Start-up aid

@@ -132,3 +132,18 @@ left the cascode 93 mV short. The reference is now a plain diode under the 36 ko
 CMFB pair is 8/0.5 um instead of 32/0.5 um, which lowers its tail by 45 mV and gives it 38 mV of
 margin at that crossing. The second-stage sinks now run 4 to 9 % below their unit current, and the
 output common mode sits 3.8 mV above vcm at typ instead of 1.8 mV.
+
+1.13 Output common mode 5.1 mV high at ff, 85 C, 1.08 V
+-------------------------------------------------------
+
+The crossings run (``make crossings``) failed the startup row at ff, 85 C and 1.08 V with low-R,
+low-C passives: the output common mode settled 5.25 mV from 0.6 V against the row's 5 mV band. The
+narrow 8/0.5 um CMFB pair of 1.12 had raised the static common-mode error from 2.8 to 5.1 mV there.
+Most of the error comes from the first-stage loads, whose VDS is the second stage's VSG (0.39 V at
+typ) while their diode sits at 0.53 V, so the loads carry less than their ratio and the CMFB makes
+up the difference with a common-mode offset. The load and diode units are now 8/2 um (ng=2), which
+brings the diode's VSG close to the loads' VDS, and the CMFB pair is 16/0.5 um. On the schematic
+the op-amp testbench then gives 2.0 to 2.3 mV of common-mode error at typ, slow_cold and that
+crossing, the CMFB pair keeps 102 mV of saturation margin there, and the common-mode loops keep 62.9
+and 56.2 degrees at slow_cold. The case is kept as the own row startup_fast_low_supply (fast_hot
+and fast_cold at 1.08 V).

@@ -27,11 +27,11 @@ SIZES = {
     "xmip":     ("nmos",   12.0,     4.0,    3),    # xmip1..12, xmin1..12
     "xmt":      ("nmos",    8.0,     4.0,    2),    # xmt1..4, xmref, xmbp/xmbn1..7, xmct1..2
     "xmcp":     ("nmos",    8.0,     1.0,    2),    # xmcp1..7, xmcn1..7
-    "xmc1":     ("nmos",    8.0,     0.5,    2),
-    "xmc2":     ("nmos",    8.0,     0.5,    2),
-    "xmlp":     ("pmos",    4.0,     2.0,    1),    # xmlp1..2, xmln1..2
-    "xmd1":     ("pmos",    4.0,     2.0,    1),
-    "xmd2":     ("pmos",    4.0,     2.0,    1),
+    "xmc1":     ("nmos",   16.0,     0.5,    4),
+    "xmc2":     ("nmos",   16.0,     0.5,    4),
+    "xmlp":     ("pmos",    8.0,     2.0,    2),    # xmlp1..2, xmln1..2
+    "xmd1":     ("pmos",    8.0,     2.0,    2),
+    "xmd2":     ("pmos",    8.0,     2.0,    2),
     "xm2p":     ("pmos",   96.0,     0.5,   24),    # xm2p, xm2n
     "xmsu":     ("pmos",    0.5,    20.0,    1),
     "xmss":     ("nmos",    1.0,     2.0,    1),
@@ -511,21 +511,25 @@ def build():
     load = rows["load"]
     well_tie = ntap_low[1] - 0.1
     spacing = 0.6
-    loads = [("load_dummy", "xmlp", ["vdd", "vdd"], "vdd"),
-             ("diode1", "xmd1", ["vdd", "pload"], "pload"),
-             ("load", "xmlp", ["vdd", "o1p"], "pload"),
-             ("load", "xmlp", ["vdd", "o1n"], "pload"),
-             ("load", "xmlp", ["o1n", "vdd"], "pload"),
-             ("load", "xmlp", ["o1p", "vdd"], "pload"),
-             ("diode2", "xmd2", ["pcm", "vdd"], "pcm"),
-             ("load_dummy", "xmlp", ["vdd", "vdd"], "vdd")]
+    loads = [("load_dummy", "xmlp", "vdd", "vdd"),
+             ("diode1", "xmd1", "pload", "pload"),
+             ("load", "xmlp", "o1p", "pload"),
+             ("load", "xmlp", "o1n", "pload"),
+             ("load", "xmlp", "o1n", "pload"),
+             ("load", "xmlp", "o1p", "pload"),
+             ("diode2", "xmd2", "pcm", "pcm"),
+             ("load_dummy", "xmlp", "vdd", "vdd")]
     total = sum(width(line, SIZES[line][3] if name != "load_dummy" else 1) for name, line, _, _ in loads)
     x = -(total + spacing * (len(loads) - 1)) / 2
     load_half = -x
-    for name, line, strips, gate in loads:
+    for name, line, drain, gate in loads:
         fingers = 1 if name == "load_dummy" else SIZES[line][3]
-        if fingers > 1:
-            strips = [strips[0] if i % 2 == 0 else strips[1] for i in range(fingers + 1)]
+
+        # Sources take the outer strips, and the right half is drawn as the
+        # mirror image of the left at any finger count.
+        strips = unit_strips([drain], fingers, "vdd")
+        if x + width(line, fingers) / 2 > 0:
+            strips.reverse()
         tied = ("vdd",) if name == "load_dummy" else (gate,) if name.startswith("diode") else ()
         segment(load, name, x, line, strips, [gate] * fingers, gate, tied=tied,
                 down=(well_tie, ("vdd",)) if name == "load_dummy" else None)
@@ -699,9 +703,12 @@ def build():
     cc_w, cc_l = SIZES["xccp"][1], SIZES["xccp"][2]
     cs_w, cs_l = SIZES["xcsp"][1], SIZES["xcsp"][2]
     rz_w, rz_l = SIZES["xrzp"][1], SIZES["xrzp"][2]
-    x_rz = ring + 2.2
-    x_plate = ring + 3.9
-    x_out = ring + 3.65                            # output wire, beside the plates
+    # The columns stand beside the substrate ring or the well, whichever reaches
+    # farther out, so that a wider well row pushes them out.
+    edge = snap(max(outer, well_half + 0.31))
+    x_rz = edge + 1.2
+    x_plate = edge + 2.9
+    x_out = edge + 2.65                            # output wire, beside the plates
     rs_pins = pins("rs", 0, 0)
     rs_y = 3.0
     cc_top = well_top - 0.6
