@@ -149,6 +149,8 @@ The table gives the failing case, its severity, the fix and the test or run that
      - low
      - The reference is a plain diode under the resistor drop, since a cascode there needs its VDS and
        the diode's to add up to one VGS, which at fast_hot is less than their two VDsat. The CMFB
-       pair is 8/0.5 um instead of 32/0.5 um, which lowers its tail.
+       pair is 16/0.5 um instead of 32/0.5 um, which lowers its tail, and the first-stage loads
+       are 8/2 um so that the common-mode error stays near 2 mV (design failure notes 1.12, 1.13).
+       The bias block's own cascode is not reworked yet and stays open in ``signoff/pending``.
      - ``make survey`` at every corner (saturation margin of every device), and the crossing
        ff, 85 C, 1.08 V of ``make crossings``.

@@ -147,3 +147,22 @@ the op-amp testbench then gives 2.0 to 2.3 mV of common-mode error at typ, slow_
 crossing, the CMFB pair keeps 102 mV of saturation margin there, and the common-mode loops keep 62.9
 and 56.2 degrees at slow_cold. The case is kept as the own row startup_fast_low_supply (fast_hot
 and fast_cold at 1.08 V).
+
+1.14 Op-amp offset sigma 0.393 mV in the filter's first integrator
+------------------------------------------------------------------
+
+The offset bench of finding L6 (``benches/opamp_offset.sp``) holds the op-amp in the first
+integrator's resistor network, so its figure is the op-amp's input offset together with the share
+of the 49 kohm, 50 kohm and damping resistors' mismatch referred to the op-amp input. On the
+extracted op-amp it gives 0.393 mV at typ over 30 samples (run ``ci-9cd10f9``) against the 0.38 mV
+budget, where the op-amp alone had given 0.32 to 0.34 mV. The two shares are not separated yet; the
+stretch row stays missed and is listed in ``signoff/pending``. The filter's offset row holds with
+3.36 mV against 7.5 mV.
+
+1.15 Supply current above its 225 uA target at fast_hot
+-------------------------------------------------------
+
+The wider first-stage loads and CMFB pair of 1.13 left the supply current of the bias block and
+both op-amps at 230.4 uA at fast_hot (run ``ci-9cd10f9``) and 229.9 uA at ff, 85 C, 1.32 V (run
+``crossings-8caf139``) against the 225 uA design target. The stretch row stays missed and is listed
+in ``signoff/pending``; the power row holds with 261.9 uW against 360 uW at typ.

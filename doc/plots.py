@@ -2,7 +2,13 @@
 # ==============================================================================
 # plots.py                   Datasheet curves from a sign-off run
 # ==============================================================================
-"""Draws the datasheet curves from the data files that `signoff run` left in build/signoff/aaf."""
+"""Draws the datasheet curves from the data files that `signoff run` left in build/signoff/aaf.
+
+    python3 doc/plots.py [RUN_SPEC_FOLDER] [RUN_NAME]
+
+RUN_SPEC_FOLDER defaults to build/signoff/aaf/spec; RUN_NAME goes into each title, so that a
+figure names the run that made it. The op-amp in every filter bench is the extracted one.
+"""
 
 import sys
 from pathlib import Path
@@ -17,9 +23,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aafmeas import spectrum, wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "aaf" / "spec"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "aaf" / "spec"
+NAME = sys.argv[2] if len(sys.argv) > 2 else "local run"
 OUT = ROOT / "doc" / "figures"
-CORNERS = ["typ", "slow_cold", "fast_hot"]
+CORNERS = ["typ", "slow_cold", "fast_hot", "fast_cold"]
 
 
 def response():
@@ -30,7 +37,8 @@ def response():
     axes.axvline(250e3, color="grey", linewidth=0.6)
     axes.axhline(-3, color="grey", linewidth=0.6)
     axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-60, 3), xlim=(1e3, 1e7),
-             title="Differential response after trim, schematic")
+             title=f"Response after trim, extracted op-amp, {NAME}")
+    axes.title.set_fontsize(9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -47,8 +55,8 @@ def distortion():
     decibels = 20 * np.log10(np.maximum(levels[1:], top * 1e-9) / top)
     axes.vlines(frequency[1:], -160, decibels, linewidth=1.2)
     axes.plot(frequency[1:], decibels, "o", markersize=3)
-    axes.set(xlabel="frequency (Hz)", ylabel="level (dBc)", xlim=(0, 220e3), ylim=(-160, 5),
-             title="0.8 Vppd 20 kHz output at slow_cold, schematic")
+    axes.set(xlabel="frequency (Hz)", ylabel="level (dBc)", xlim=(0, 220e3), ylim=(-160, 5))
+    axes.set_title(f"0.8 Vppd 20 kHz output, slow_cold, extracted op-amp, {NAME}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "thd_spectrum.png", dpi=110)
@@ -59,7 +67,8 @@ def two_tone():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.plot(1e6 * time, 1e3 * source, linewidth=0.6, label="source")
     axes.plot(1e6 * time, 1e3 * output, linewidth=1.0, label="output")
-    axes.set(xlabel="time (us)", ylabel="differential (mV)", title="20 kHz and 1 MHz two-tone at typ, schematic")
+    axes.set(xlabel="time (us)", ylabel="differential (mV)")
+    axes.set_title(f"20 kHz and 1 MHz two-tone at typ, extracted op-amp, {NAME}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
