@@ -8,9 +8,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all gds sim test pytest signoff pending tables blocks survey crossings icmr layout-png
+.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr layout-png
 
-all: gds sim
+all: gds model sim
 
 # ------------------------------------------------------------------------------
 # Op-amp layout
@@ -25,10 +25,20 @@ layout-png: gds
 	$(PYTHON_EXE) layout/png.py
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: build/model/aaf.osdi
+
+build/model/aaf.osdi: model/aaf.va
+	@mkdir -p build/model
+	openvaf model/aaf.va -o $@
+
+# ------------------------------------------------------------------------------
 # Filter at typical
 # ------------------------------------------------------------------------------
 
-sim: gds
+sim: gds model
 	$(SIGNOFF) sim signoff/aaf.toml cutoff --corner typ
 	$(SIGNOFF) sim signoff/aaf.toml function --corner typ
 
@@ -41,7 +51,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds model
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -58,19 +68,19 @@ pending:
 tables:
 	$(PYTHON) sizing/gmid.py
 
-blocks: gds
+blocks: gds model
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/aaf.toml opamp --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim signoff/aaf.toml trimcap --corner $$corner || exit 1; \
 	done
 
-survey:
+survey: model
 	$(PYTHON) benches/survey.py --signoff $(SIGNOFF) --config benches/aids.toml
 
-crossings: gds
+crossings: gds model
 	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 6
 
-icmr: gds
+icmr: gds model
 	@for corner in slow_cold fast_hot; do \
 	  $(SIGNOFF) sim benches/aids.toml icmr --corner $$corner || exit 1; \
 	done

@@ -141,6 +141,8 @@ let adb = db((v(bop) - v(bon)) / (v(bip) - v(bop)))
 meas ac a20k find adb at=20e3
 meas ac a0 find adb at=10
 meas ac fopen when adb=0 fall=1
+let aopen = mag((v(bop) - v(bon)) / (v(bip) - v(bop)))
+wrdata opamp_open.dat aopen
 let wrc = 2 * pi * 20e3 * 100e3 * 9e-12
 let lg20k = a20k + db(wrc / sqrt(1 + wrc * wrc))
 let gbwopen = fopen / 1e6

@@ -27,29 +27,33 @@ set vhigh = "$&v(vdd)"
 * code 0, leakage into the holding source
 let ileak_na = i(va)*1e9
 echo "ileak_na = $&ileak_na"
-ac lin 1 250k 250k
-let y0i = imag(i(va))
-let c0_pf = y0i/(2*pi*250e3)*1e12
-echo "c0_pf = $&c0_pf"
 
-* code 3
+* capacitance at every code
+foreach code 0 1 2 3 4 5 6 7
+  let level0 = $vhigh * ($code % 2)
+  let level1 = $vhigh * (floor($code / 2) % 2)
+  let level2 = $vhigh * (floor($code / 4) % 2)
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+  ac lin 1 250k 250k
+  let cpf = imag(i(va))/(2*pi*250e3)*1e12
+  echo "c{$code}_pf = $&cpf"
+end
+
+* code 3, then code 7
 alter vt0 dc = $vhigh
 alter vt1 dc = $vhigh
+alter vt2 dc = 0
 ac lin 1 250k 250k
 let y3r = real(i(va))
 let y3i = imag(i(va))
-let c3_pf = y3i/(2*pi*250e3)*1e12
-echo "c3_pf = $&c3_pf"
 set y3r = "$&y3r"
 set y3i = "$&y3i"
-
-* code 7
 alter vt2 dc = $vhigh
 ac lin 1 250k 250k
 let y7r = real(i(va))
 let y7i = imag(i(va))
-let c7_pf = y7i/(2*pi*250e3)*1e12
-echo "c7_pf = $&c7_pf"
 
 * 4 Cu group alone
 let dr = y7r - $y3r
