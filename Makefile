@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr layout-png
+.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep layout-png
 
 all: gds model sim
 
@@ -84,3 +84,6 @@ icmr: gds model
 	@for corner in slow_cold fast_hot; do \
 	  $(SIGNOFF) sim benches/aids.toml icmr --corner $$corner || exit 1; \
 	done
+
+thd-sweep: gds model
+	$(PYTHON) benches/thd_sweep.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3

@@ -34,6 +34,20 @@ def run_thd(folder, arguments):
     print(f"thd_dbc = {spectrum.thd_dbc(time, output, arguments.f0):.2f}")
 
 
+def run_thd_sweep(folder, arguments):
+    # one file for each output amplitude, named by its target in mVppd
+    paths = sorted(folder.glob("thd_sweep_*.dat"), key=lambda path: int(path.stem.split("_")[-1]))
+    if not paths:
+        raise ValueError(f"{folder}: no thd_sweep_*.dat file; the deck writes each only after its guard passed")
+    for path in paths:
+        level = path.stem.split("_")[-1]
+        time, (output,) = wrdata.read(path, 1)
+        samples, periods = spectrum.whole_periods(time, output, arguments.f0)
+        fundamental = spectrum.amplitudes(samples - samples.mean(), periods, [1])[0]
+        print(f"vout_{level}_vppd = {2 * fundamental:.4f}")
+        print(f"thd_{level}_dbc = {spectrum.thd_dbc(time, output, arguments.f0):.2f}")
+
+
 def run_function(folder, arguments):
     time, (source, output) = wrdata.read(folder / "function.dat", 2)
     points = FUNCTION_POINTS
@@ -81,8 +95,8 @@ def run_icmr(folder, arguments):
         print(f"{name} = {found.common_mode_v:.3f}")
 
 
-MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "function": run_function, "noise": run_noise,
-            "stability": run_stability, "icmr": run_icmr}
+MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "thd_sweep": run_thd_sweep, "function": run_function,
+            "noise": run_noise, "stability": run_stability, "icmr": run_icmr}
 
 
 def main(argv=None):

@@ -81,3 +81,22 @@ def test_garbled_file_fails():
         wrdata.read(CASES / "garbled.dat", 1)
     with pytest.raises(wrdata.DataError, match="columns"):
         wrdata.read(CASES / "short_row.dat", 1)
+
+
+def test_thd_sweep_prints_each_level(tmp_path, capsys):
+    time = np.linspace(0, 3 / 5e3, 3 * 256 + 1)
+    for level, third in ((200, 0.0), (800, 1e-3)):
+        amplitude = level / 2e3
+        output = amplitude * (np.sin(2 * np.pi * 5e3 * time) + third * np.sin(2 * np.pi * 15e3 * time))
+        write(tmp_path / f"thd_sweep_{level}.dat", time, output)
+    assert post.main(["thd_sweep", "--dir", str(tmp_path), "--f0", "5000.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(printed) == ["thd_200_dbc", "thd_800_dbc", "vout_200_vppd", "vout_800_vppd"]
+    assert float(printed["vout_800_vppd"]) == pytest.approx(0.8, rel=1e-3)
+    assert float(printed["thd_800_dbc"]) == pytest.approx(-60.0, abs=0.1)
+    assert float(printed["thd_200_dbc"]) < -100
+
+
+def test_thd_sweep_without_files_fails(tmp_path, capsys):
+    assert post.main(["thd_sweep", "--dir", str(tmp_path), "--f0", "5000.0"]) == 1
+    assert "no thd_sweep_*.dat file" in capsys.readouterr().out

@@ -65,7 +65,8 @@ testbench. `signoff run signoff/aaf.toml` ends in SIGNOFF OPEN (only the model c
 not built, fails) and `signoff run signoff/opamp.toml` in SIGNOFF PASS. What is not met or not
 built yet is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`,
 the review findings and their coverage are in `doc/design_review.rst`, the corner crossings are in
-`doc/crossings.md`, and the design failures met so far are in `doc/failures.rst`.
+`doc/crossings.md`, THD against amplitude and tone is in `doc/thd_sweep.md`, and the design
+failures met so far are in `doc/failures.rst`.
 
 ## Getting started
 
@@ -84,7 +85,9 @@ prints `signoff/pending`. Outside CI, `make blocks` runs the op-amp and trim-cap
 at each corner, `make survey` prints each device's saturation margin at every corner on the
 schematic, `make crossings` runs the shortest bench of each block at the crossed corners of
 `doc/crossings.md`, `make icmr` sweeps the input common-mode range at slow_cold and fast_hot,
-`make layout-png` draws the layout figure, and `make tables` rebuilds the gm/ID tables.
+`make thd-sweep` records THD against output amplitude and tone at slow_cold in
+`doc/thd_sweep.md`, `make layout-png` draws the layout figure, and `make tables` rebuilds the
+gm/ID tables.
 
 ## Tools
 
@@ -103,9 +106,9 @@ Debian and PyPI and checks that the other tools are present. `doc/plots.py` need
 |---|---|
 | `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `trimcap`, `aafnet` and the top `aaf` |
 | `layout/` | `devices.py` (the kit's PCells, one at a time), `opamp.py` (placement and wiring by hand-written coordinates), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
-| `benches/` | one ngspice testbench per row, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, and the design aids (survey, crossings, input common-mode range) |
+| `benches/` | one ngspice testbench per row, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, and the design aids (survey, crossings, input common-mode range, THD sweep) |
 | `aafmeas/` | measurement code: cutoff by interpolation, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
 | `sizing/` | `gmid.py` and the gm/ID tables it generates from ngspice sweeps |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `tests/` | pytest tests, their typed-out cases and the planted faults |
-| `doc/` | datasheet, design review, crossings record, failure notes and the curves |
+| `doc/` | datasheet, design review, crossings and THD sweep records, failure notes and the curves |
