@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep layout-png
+.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table layout-png
 
 all: gds model sim
 
@@ -87,3 +87,6 @@ icmr: gds model
 
 thd-sweep: gds model
 	$(PYTHON) benches/thd_sweep.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3
+
+trim-table: gds model
+	$(PYTHON) benches/trim_table.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3

@@ -9,6 +9,7 @@ Verilog-A model's parameters, the model's cutoff is taken at the code that the t
 transistor cutoff deck picks, and both cutoffs are printed with their error and every parameter.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -114,7 +115,11 @@ def gain_at(frequency, magnitude, target):
     return float(np.interp(np.log10(target), np.log10(frequency), 20 * np.log10(magnitude)))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench, run by signoff at one corner")
+    parser.add_argument("--every-code", action="store_true", help="also print the model's cutoff at every code")
+    arguments = parser.parse_args(argv)
+
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
@@ -155,6 +160,15 @@ def main():
     frequency, magnitude, modelled = response(model_run / "model.dat")
     attenuation = modelled.gain_db - gain_at(frequency, magnitude, 2e6)
 
+    # model at every code
+    every = {}
+    if arguments.every_code:
+        for number in range(8):
+            _, code_run = simulate(f"model_code{number}",
+                                   compose(BENCHES / "model.sp", header, netlist, parameters | {"code": number}),
+                                   folder, printed=False)
+            every[number] = response(code_run / "model.dat")[2]
+
     print(f"code = {code}")
     print(f"a0_db = {20 * np.log10(pole.a0):.3f}")
     print(f"gbw_mhz = {pole.gbw_hz / 1e6:.4f}")
@@ -171,6 +185,8 @@ def main():
     print(f"fc_khz = {modelled.fc_hz / 1e3:.3f}")
     print(f"fc_error_pct = {100 * (modelled.fc_hz - measured.fc_hz) / measured.fc_hz:.3f}")
     print(f"atten_2mhz_db = {attenuation:.2f}")
+    for number, found in every.items():
+        print(f"fc_code{number}_khz = {found.fc_hz / 1e3:.3f}")
 
 
 if __name__ == "__main__":
