@@ -8,7 +8,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table layout-png
+.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
+        model-spectra model-offset layout-png
 
 all: gds model sim
 
@@ -90,3 +91,9 @@ thd-sweep: gds model
 
 trim-table: gds model
 	$(PYTHON) benches/trim_table.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3
+
+model-spectra: gds model
+	$(PYTHON) benches/model_records.py spectra --signoff $(SIGNOFF)
+
+model-offset: gds model
+	$(PYTHON) benches/model_records.py offset --signoff $(SIGNOFF)

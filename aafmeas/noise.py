@@ -20,7 +20,7 @@ class RawError(ValueError):
 
 
 def read_ascii_raw(path):
-    """Names and values of a one-point ASCII raw file, such as ngspice's integrated noise plot."""
+    """Names and values of a one-point ASCII raw file, such as an integrated noise plot or an op."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file; the deck writes it only after its guard passed")
@@ -33,7 +33,8 @@ def read_ascii_raw(path):
     except (StopIteration, ValueError):
         raise RawError(f"{path}: not an ASCII raw file") from None
     if points != 1:
-        raise RawError(f"{path}: {points} points, expected the one point of an integrated plot")
+        raise RawError(f"{path}: {points} points, expected the one point of an integrated plot "
+                       "or an operating point")
 
     names = []
     for line in lines[start:start + count]:
@@ -56,11 +57,13 @@ def read_ascii_raw(path):
     return list(zip(names, values))
 
 
-def shares(entries):
+def shares(entries, groups=GROUPS, devices=None):
     """Integrated output noise of each group, in V rms, from the individual noise sources.
 
     ngspice also lists a total for each device, which is wrong for compiled (OSDI) devices,
-    so only leaf entries (no other name extends them by '_') are summed in power.
+    so only leaf entries (no other name extends them by '_') are summed in power. A device
+    whose own source names extend one another (the model's op1 and op1_flicker) needs its
+    total named in `devices` instead.
     """
     noise = [(name, value) for name, value in entries if name.startswith(TOTAL + "_")]
     total = [value for name, value in entries if name == TOTAL]
@@ -68,13 +71,18 @@ def shares(entries):
         raise RawError(f"expected one {TOTAL} and its contributions")
 
     names = {name for name, _ in noise}
-    parents = {name[:cut] for name in names for cut in range(len(name)) if name[cut] == "_"} & names
-    power = {group: 0.0 for group, _ in GROUPS}
+    if devices is None:
+        parents = {name[:cut] for name in names for cut in range(len(name)) if name[cut] == "_"} & names
+    else:
+        parents = set(devices)
+        if not parents <= names:
+            raise RawError(f"no device total {sorted(parents - names)} among the contributions")
+    power = {group: 0.0 for group, _ in groups}
     power["other"] = 0.0
     for name, value in noise:
         if name in parents:
             continue
-        group = next((group for group, marks in GROUPS if any(mark in name for mark in marks)), "other")
+        group = next((group for group, marks in groups if any(mark in name for mark in marks)), "other")
         power[group] += value * value
 
     summed = math.sqrt(sum(power.values()))

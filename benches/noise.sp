@@ -21,6 +21,11 @@ let vn_uv = 1e6 * onoise_total
 echo "vn_uv = $&vn_uv"
 set filetype = ascii
 write noise.raw
+
+* output density for make model-spectra, from the spectrum plot made just before
+* the integrated one
+setplot previous
+wrdata noise_spectrum.dat onoise_spectrum
 .endc
 
 .end

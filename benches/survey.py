@@ -80,9 +80,9 @@ def complaint(result):
     return " / ".join(lines) or "no message"
 
 
-def simulate(signoff, arguments, out):
+def simulate(signoff, arguments, out, jobs=1):
     """One signoff sim into its own folder; its printout is kept beside the runs."""
-    command = [signoff, "sim", *arguments, "-j", "1", "--out", str(out)]
+    command = [signoff, "sim", *arguments, "-j", str(jobs), "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "signoff.log").write_text(result.stdout + result.stderr)

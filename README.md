@@ -86,8 +86,11 @@ at each corner, `make survey` prints each device's saturation margin at every co
 schematic, `make crossings` runs the shortest bench of each block at the crossed corners of
 `doc/crossings.md`, `make icmr` sweeps the input common-mode range at slow_cold and fast_hot,
 `make thd-sweep` records THD against output amplitude and tone at slow_cold in
-`doc/thd_sweep.md`, `make layout-png` draws the layout figure, and `make tables` rebuilds the
-gm/ID tables.
+`doc/thd_sweep.md`, `make trim-table` gives the model's cutoff at every code, corner and
+temperature in `doc/trim_table.md`, `make model-spectra` and `make model-offset` compare the
+Verilog-A model's stopband, noise and offset with the transistors at typ in `doc/model_spectra.md`
+and `doc/model_offset.md`, `make layout-png` draws the layout figure, and `make tables` rebuilds
+the gm/ID tables.
 
 ## Tools
 
@@ -98,7 +101,8 @@ judges each figure against the locked limits in `signoff/aaf.limits.toml` and
 that everything that failed is on the pending list. It also needs ngspice 45 with the IHP SG13G2 PDK
 under `$PDK_ROOT`, KLayout with its Python (`$PYTHON_EXE`) for the kit's PCells, Magic and Netgen,
 Python 3 with numpy, gdstk and pytest, and GNU make. `.ci/run` installs the packages that come from
-Debian and PyPI and checks that the other tools are present. `doc/plots.py` needs matplotlib.
+Debian and PyPI and checks that the other tools are present. `doc/plots.py` and the model records
+need matplotlib.
 
 ## Contents
 
@@ -106,9 +110,9 @@ Debian and PyPI and checks that the other tools are present. `doc/plots.py` need
 |---|---|
 | `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `trimcap`, `aafnet` and the top `aaf` |
 | `layout/` | `devices.py` (the kit's PCells, one at a time), `opamp.py` (placement and wiring by hand-written coordinates), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
-| `benches/` | one ngspice testbench per row, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, and the design aids (survey, crossings, input common-mode range, THD sweep) |
+| `benches/` | one ngspice testbench per row, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, the model bench with its resistor and model decks, and the design aids (survey, crossings, input common-mode range, THD sweep, trim table, model records) |
 | `aafmeas/` | measurement code: cutoff by interpolation, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
 | `sizing/` | `gmid.py` and the gm/ID tables it generates from ngspice sweeps |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `tests/` | pytest tests, their typed-out cases and the planted faults |
-| `doc/` | datasheet, design review, crossings and THD sweep records, failure notes and the curves |
+| `doc/` | datasheet, design review, crossings, THD sweep, trim table and model records, failure notes, the curves and the scripts that draw them |
