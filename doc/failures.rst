@@ -76,6 +76,9 @@ The following testbench faults were met and fixed.
 - The per-device totals of the integrated noise plot are wrong for the PDK's compiled devices (one
   rppd read 34.6 uV where its sources sum to 15.6 uV), and rppd source names hold spaces. The noise
   post sums only the individual sources and reads the raw file by tabs.
+- Every ``op`` in a control section opens a new plot, so a ``let`` vector made after one ``op`` is
+  gone after the next and the resistor deck's first draft printed nothing. The deck now carries
+  each reading to the next plot as a string variable, as the trim search does.
 
 1.8 Common-mode loop phase near -180 degrees at low frequency
 -------------------------------------------------------------
@@ -166,3 +169,26 @@ The wider first-stage loads and CMFB pair of 1.13 left the supply current of the
 both op-amps at 230.4 uA at fast_hot (run ``ci-9cd10f9``) and 229.9 uA at ff, 85 C, 1.32 V (run
 ``crossings-8caf139``) against the 225 uA design target. The stretch row stays missed and is listed
 in ``signoff/pending``; the power row holds with 261.9 uW against 360 uW at typ.
+
+1.16 Bias block cascode out of saturation at fast_hot
+-----------------------------------------------------
+
+The operating-point survey (run ``survey-9cd10f9``) shows the bias block's input cascode xmnic
+84.8 mV below its VDsat at fast_hot and the diode xmni under it 7.3 mV below. In that
+self-biased branch the two VDS add up to the diode's VGS, 219 mV at fast_hot, against 311 mV for
+the two VDsat, so no size of the cascode or of its 30 kohm drop can hold both. Two attempts were
+simulated on the schematic bias block with the extracted op-amp (``make survey`` and the op-amp
+bench at typ, slow_cold and fast_hot, tree 8b8c462 with the change applied) and neither was kept.
+
+- A plain diode in place of xmni and xmnic clears both, but the diode's VDS (its VGS) no longer
+  matches the 0.13 V that the turnaround unit xmnt sees under its cascode, so the bias and op-amp
+  currents fell by 4 to 16 % (174 uA for the bias block and both op-amps at slow_cold against
+  206 uA), and xmpt kept only 1.2 mV of margin at typ.
+- The same diode with the NMOS drop raised from 30 to 50 kohm lifts xmnt's VDS towards the diode's
+  and leaves every bias device saturated (xmpt 6.5 mV at typ), but the currents then spread from
+  185 uA at slow_cold to 232 uA at fast_hot against 206 to 230 uA before.
+
+A separate cascode bias branch would hold both the margins and the currents at the cost of one more
+5 uA branch, which the supply current target (225 uA, already missed by 2.4 %) does not leave. No
+row moves with the present circuit (the bias currents read 20.0 to 20.5 uA at every corner), so
+the item stays open in ``signoff/pending`` with these two attempts.

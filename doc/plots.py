@@ -10,7 +10,10 @@ RUN_SPEC_FOLDER defaults to build/signoff/aaf/spec; RUN_NAME goes into each titl
 figure names the run that made it. The op-amp in every filter bench is the extracted one.
 """
 
+import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -21,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aafmeas import spectrum, wrdata  # noqa: E402
+from benches.model import spiceinit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "aaf" / "spec"
@@ -75,8 +79,33 @@ def two_tone():
     figure.savefig(OUT / "two_tone.png", dpi=110)
 
 
+def codes():
+    """The model at every code, from the typ parameters that the run's model bench fitted."""
+    deck = (RUN / "model" / "typ" / "model" / "run.sp").read_text()
+    if not re.search(r"^\.param code=\d+$", deck, re.MULTILINE):
+        raise SystemExit("the model deck of the run has no .param code line")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text(spiceinit())
+        for code in range(8):
+            (Path(folder) / "run.sp").write_text(re.sub(r"^\.param code=\d+$", f".param code={code}", deck,
+                                                        flags=re.MULTILINE))
+            subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder, check=True,
+                           stdout=subprocess.DEVNULL)
+            frequency, (magnitude,) = wrdata.read(Path(folder) / "model.dat", 1)
+            axes.semilogx(frequency, 20 * np.log10(magnitude), linewidth=0.9, label=f"code {code}")
+    axes.axhline(-3, color="grey", linewidth=0.6)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-12, 2), xlim=(3e4, 2e6))
+    axes.set_title(f"Response at every code, typ, model fitted in {NAME}", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "response_codes.png", dpi=110)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     response()
     distortion()
     two_tone()
+    codes()

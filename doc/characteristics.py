@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# characteristics.py         Datasheet characteristics table from a sign-off run
+# ==============================================================================
+"""Writes the electrical characteristics table of doc/datasheet.rst from a run's values.csv.
+
+    python3 doc/characteristics.py RUN_NAME [BUILD_FOLDER]
+
+BUILD_FOLDER holds signoff/aaf and signoff/opamp of that run (default: build). The tables
+replace the lines between their marker comments in the datasheet, and the second table gives the
+model parameters that the model bench printed at each corner.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+MARKERS = {"characteristics": "characteristics", "model": "model parameters"}
+CORNERS = ["typ", "slow_cold", "fast_hot", "fast_cold"]
+
+LABELS = {
+    "cutoff": "Cutoff after trim",
+    "offset": "Output offset, mean -/+ 3 sigma, 30 samples",
+    "cmrr": "CMRR at 10 kHz, worst of 30 samples",
+    "thd": "THD, 0.8 Vppd at 20 kHz",
+    "pm_dm1": "Phase margin, op-amp 1 loop",
+    "pm_dm2": "Phase margin, op-amp 2 loop",
+    "pm_cm1": "Phase margin, CM loop 1",
+    "pm_cm2": "Phase margin, CM loop 2",
+    "noise": "Output noise, 1 kHz to 1 MHz",
+    "power": "Supply power",
+    "function_typ": "Two-tone rejection, 20 kHz less 1 MHz, at typ",
+    "function": "Two-tone rejection, 20 kHz less 1 MHz",
+    "startup": "Start-up settling",
+    "model_cutoff": "Model cutoff against the extracted filter",
+    "offset_4mv": "Output offset within 4 mV",
+    "stopband": "Attenuation at 2 MHz on the model",
+    "peaking": "Passband peaking",
+    "passband_gain": "Passband gain at 1 kHz",
+    "model_fc": "Model cutoff at the searched code",
+    "pm_dm2_open": "Phase margin, op-amp 2 loop, sampling capacitor open",
+    "pm_cm2_open": "Phase margin, CM loop 2, sampling capacitor open",
+    "gm_down_cm1": "Downward gain margin, CM loop 1",
+    "gm_down_cm2": "Downward gain margin, CM loop 2",
+    "startup_fast_low_supply": "Start-up settling, fast devices at 1.08 V",
+    "opamp_offset_sigma": "Op-amp input offset sigma, 30 samples",
+    "opamp_noise": "Op-amp input noise at 100 kHz",
+    "opamp_gbw": "Op-amp loop crossover in integrator 1",
+    "opamp_pm": "Op-amp phase margin in integrator 1",
+    "opamp_gain_20k": "Loop gain of integrator 2 at 20 kHz",
+    "supply_current": "Bias block and both op-amps",
+    "trim_switch": "4 Cu trim switch at 1.08 and 1.32 V",
+    "noise_resistors": "Output noise of the resistors",
+    "noise_op1": "Output noise of op-amp 1",
+    "noise_op2": "Output noise of op-amp 2",
+    "tie_distance": "N+ to substrate tie, farthest point",
+    "wide_spacing": "Gaps under the wide-metal spacing rules",
+}
+
+
+PARAMETERS = [
+    ("code", "Trim code from the search", "{:.0f}"),
+    ("a0_db", "Op-amp DC gain (dB)", "{:.1f}"),
+    ("gbw_mhz", "Op-amp gain-bandwidth (MHz)", "{:.2f}"),
+    ("vn_nv", "Op-amp input noise, white (nV/rtHz)", "{:.1f}"),
+    ("fk_khz", "Op-amp flicker corner (kHz)", "{:.1f}"),
+    ("cfixed_pf", "Fixed capacitance (pF)", "{:.3f}"),
+    ("cbit0_pf", "Bit 0 capacitance (pF)", "{:.4f}"),
+    ("cbit1_pf", "Bit 1 capacitance (pF)", "{:.4f}"),
+    ("cbit2_pf", "Bit 2 capacitance (pF)", "{:.4f}"),
+    ("rin_kohm", "Input resistor, on chip (kohm)", "{:.2f}"),
+    ("rdamp_kohm", "Damping resistor (kohm)", "{:.2f}"),
+    ("rfb_kohm", "Output feedback resistor (kohm)", "{:.2f}"),
+    ("r2_kohm", "R2 (kohm)", "{:.2f}"),
+    ("fc_khz", "Model cutoff (kHz)", "{:.2f}"),
+    ("fc_transistor_khz", "Transistor cutoff (kHz)", "{:.2f}"),
+    ("fc_error_pct", "Model against transistors (%)", "{:.2f}"),
+    ("atten_2mhz_db", "Model attenuation at 2 MHz (dB)", "{:.1f}"),
+]
+
+
+class TableError(ValueError):
+    pass
+
+
+def rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, in their order."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    if "include" in data:
+        for include in [data["include"]] if isinstance(data["include"], str) else data["include"]:
+            found += rows(ROOT / include)
+    return found + data.get("spec", [])
+
+
+def values(path):
+    if not path.is_file():
+        raise TableError(f"{path}: no such file; the run left no values")
+    table = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].rstrip(",")
+            try:
+                number = float(record["value"])
+            except ValueError:
+                raise TableError(f"{path}: row {record['row']} has no number: {record['value']!r}") from None
+            table.setdefault(record["row"], {}).setdefault(corner, []).append(number)
+    return table
+
+
+def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def figure(row, numbers):
+    """A corner's figure: one value as it is, several as the worst side or both bounds."""
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}"
+    if "min" in row and "max" in row:
+        return f"{min(numbers):.4g} / {max(numbers):.4g}"
+    return f"{min(numbers):.4g}" if "min" in row else f"{max(numbers):.4g}"
+
+
+def source(row, config):
+    bench = row["figure"].split(".")[0]
+    if row["name"] == "model_cutoff":
+        return "model against extracted"
+    if bench == "model":
+        return "model"
+    if config == "opamp":
+        return "layout" if bench == "rules" else "extracted"
+    return "extracted op-amp"
+
+
+def table(run, build):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 14 10 10 10 10 16", "",
+             "   * - Parameter", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
+    for config in ("aaf", "opamp"):
+        measured = values(build / "signoff" / config / "spec" / "values.csv")
+        for row in rows(ROOT / "signoff" / f"{config}.toml"):
+            name = row["name"]
+            label = LABELS.get(name, name) + (" (stretch)" if row.get("stretch") else "")
+            lines += [f"   * - {label}", f"     - {limit(row)}"]
+            for corner in CORNERS:
+                numbers = measured.get(name, {}).get(corner)
+                lines.append(f"     - {figure(row, numbers) if numbers else 'not run'}")
+            if name not in measured:
+                raise TableError(f"row {name} has no value in run {run}")
+            lines.append(f"     - {source(row, config)}, {run}")
+    return lines
+
+
+def parameters(run, build):
+    """The model bench's printout at each corner, a row per parameter."""
+    from aafmeas import fit
+
+    printed = {}
+    for corner in CORNERS:
+        log = build / "signoff" / "aaf" / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise TableError(f"{log}: no such file; the model bench did not run at {corner}")
+        try:
+            found = fit.figures(log.read_text(), str(log))
+            printed[corner] = {name: fit.one(found, name, str(log)) for name, _, _ in PARAMETERS}
+        except fit.FitError as error:
+            raise TableError(str(error)) from None
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 15 15 15 15", "",
+             f"   * - Parameter, run {run}"] + [f"     - {corner}" for corner in CORNERS]
+    for name, label, style in PARAMETERS:
+        lines.append(f"   * - {label}")
+        lines += [f"     - {style.format(printed[corner][name])}" for corner in CORNERS]
+    return lines
+
+
+def replace(text, key, lines):
+    begin, end = f".. {MARKERS[key]}: begin", f".. {MARKERS[key]}: end"
+    if begin not in text or end not in text:
+        raise TableError(f"{DATASHEET}: the marker comments '{begin}' and '{end}' are missing")
+    start, stop = text.index(begin), text.index(end)
+    text[start + 1:stop] = [""] + lines + [""]
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit(__doc__)
+    run = sys.argv[1]
+    build = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build"
+    text = DATASHEET.read_text().splitlines()
+    replace(text, "characteristics", table(run, build))
+    replace(text, "model", parameters(run, build))
+    DATASHEET.write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TableError as error:
+        sys.exit(f"characteristics: {error}")
