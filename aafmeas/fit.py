@@ -113,6 +113,9 @@ def trim(capacitance):
     codes = np.arange(8)
     design = np.column_stack([np.ones(8), codes & 1, codes >> 1 & 1, codes >> 2 & 1])
     solution, *_ = np.linalg.lstsq(design, capacitance, rcond=None)
+
+    # a dead bit fits a weight of rounding size and either sign, which the model would refuse
+    solution[np.abs(solution) < 1e-9 * capacitance.max()] = 0.0
     fitted = Trim(*[float(value) for value in solution], worst_error_pct=0.0)
     errors = [100 * (fitted.capacitance(code) - capacitance[code]) / capacitance[code] for code in codes]
     fitted.worst_error_pct = float(worst(errors))

@@ -25,9 +25,18 @@ alter vinn acphase = 180
 
 * Sources are altered in place rather than by alterparam and reset, because
 * every reset reloads the kit's models and costs more than the search itself.
+* The cutoff falls as the code rises, as 1 / (14 + code), so the search reads
+* the centre code, jumps to the code that this predicts and steps from there
+* towards 250 kHz until the -3 dB point has crossed it. That takes two or three
+* codes instead of eight. A code without a cutoff turns the search into a scan
+* of every code.
 set bestcode = -1
 set besterror = 1e9
-foreach code 0 1 2 3 4 5 6 7
+set code = 3
+set direction = 0
+set scan = 0
+set jumped = 0
+while $code ge 0
   let level0 = 1.2 * ($code % 2)
   let level1 = 1.2 * (floor($code / 2) % 2)
   let level2 = 1.2 * (floor($code / 4) % 2)
@@ -47,6 +56,55 @@ foreach code 0 1 2 3 4 5 6 7
       set besterror = "$&error"
     end
   end
+
+  * next code
+  let next = -1
+  if $scan eq 1
+    if $code lt 7
+      let next = $code + 1
+    end
+  else
+    if fc_search eq 0
+      set scan = 1
+      let next = 0
+    else
+      if $jumped eq 0
+        set jumped = 1
+        let guess = floor(17 * fc_search / 250e3 - 13.5)
+        if guess lt 0
+          let guess = 0
+        end
+        if guess gt 7
+          let guess = 7
+        end
+        if guess ne $code
+          let next = guess
+        end
+      end
+    end
+    if next lt 0
+      if $direction eq 0
+        set direction = 1
+        if fc_search lt 250e3
+          set direction = -1
+        end
+      end
+      let next = $code + $direction
+      if $direction gt 0
+        if fc_search lt 250e3
+          let next = -1
+        end
+      else
+        if fc_search gt 250e3
+          let next = -1
+        end
+      end
+      if next gt 7
+        let next = -1
+      end
+    end
+  end
+  set code = "$&next"
 end
 
 * A filter with no cutoff at any code is broken, so the run ends without figures.

@@ -192,3 +192,18 @@ A separate cascode bias branch would hold both the margins and the currents at t
 5 uA branch, which the supply current target (225 uA, already missed by 2.4 %) does not leave. No
 row moves with the present circuit (the bias currents read 20.0 to 20.5 uA at every corner), so
 the item stays open in ``signoff/pending`` with these two attempts.
+
+1.17 Sign-off over 30 minutes with the model bench
+--------------------------------------------------
+
+The first ``.ci/run`` with the model bench and its planted fault took 1811 s up to the fault check
+of ``signoff/aaf.toml``, with the op-amp configuration still to run. The spec check is bound by
+its CPU time (11,400 s over 8 cores), two thirds of it in the 240 mismatch runs of the offset and
+CMRR benches, and each run spent about half its 30 s in the trim search's eight AC sweeps, each
+with its own operating point. The search now reads the centre code, jumps to the code that
+1 / (14 + code) predicts and steps towards 250 kHz until the cutoff crosses it, which takes two or
+three codes. It picked the same code with the same cutoff at all four corners.
+
+The same run failed the fault trim_bit2_on_trim1 as an error, not a catch. With bit 2 dead the
+least-squares fit returned its weight as -1.4e-27 F at fast_cold, which the model's parameter range
+refused. Weights of rounding size are now set to zero.

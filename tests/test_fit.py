@@ -84,7 +84,7 @@ def test_trim_reports_its_worst_code_either_way():
 def test_dead_trim_bit_reaches_the_model():
     capacitance = [UNIT * (14 + (code & 3)) for code in range(8)]
     trim = fit.trim(capacitance)
-    assert abs(trim.cbit2) < 1e-6 * UNIT
+    assert trim.cbit2 == 0.0
     assert trim.capacitance(7) == pytest.approx(trim.capacitance(3), rel=1e-9)
 
 

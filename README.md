@@ -70,8 +70,9 @@ failures met so far are in `doc/failures.rst`.
 
 ## Getting started
 
-The op-amp's layout is drawn into `build/gds/opamp.gds` (never committed) and the filter simulated
-at typical, with the extracted op-amp, by
+The op-amp's layout is drawn into `build/gds/opamp.gds`, the Verilog-A model is compiled into
+`build/model/aaf.osdi` (neither is committed), and the filter is simulated at typical, with the
+extracted op-amp, by
 
     make sim
 
@@ -95,11 +96,11 @@ the gm/ID tables.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the
-testbenches at every corner and sample, runs DRC, LVS and extraction on the drawn op-amp, and
-judges each figure against the locked limits in `signoff/aaf.limits.toml` and
-`signoff/opamp.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list. It also needs ngspice 45 with the IHP SG13G2 PDK
-under `$PDK_ROOT`, KLayout with its Python (`$PYTHON_EXE`) for the kit's PCells, Magic and Netgen,
+testbenches at every corner and sample, runs DRC, LVS and extraction on the drawn op-amp, and judges
+each figure against the locked limits in `signoff/aaf.limits.toml` and `signoff/opamp.limits.toml`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF
+for the model, KLayout with its Python (`$PYTHON_EXE`) for the kit's PCells, Magic and Netgen,
 Python 3 with numpy, gdstk and pytest, and GNU make. `.ci/run` installs the packages that come from
 Debian and PyPI and checks that the other tools are present. `doc/plots.py` and the model records
 need matplotlib.
@@ -109,6 +110,7 @@ need matplotlib.
 | Folder | Content |
 |---|---|
 | `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `trimcap`, `aafnet` and the top `aaf` |
+| `model/` | `aaf.va`, the Verilog-A model of the filter for OpenVAF |
 | `layout/` | `devices.py` (the kit's PCells, one at a time), `opamp.py` (placement and wiring by hand-written coordinates), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
 | `benches/` | one ngspice testbench per row, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, the model bench with its resistor and model decks, and the design aids (survey, crossings, input common-mode range, THD sweep, trim table, model records) |
 | `aafmeas/` | measurement code: cutoff by interpolation, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
