@@ -26,21 +26,59 @@ integrating capacitors scales every capacitor together, so the response stays Bu
 cutoff moves. The code is chosen for each process corner at 27 C and 1.2 V and then held over supply
 and temperature.
 
+.. code-block:: text
+
+                 +------------- R1 50k, output feedback (straight) -------------+
+                 |     +-- R1 50k, damping (straight) --+                       |
+                 v     v                                |                       |
+   inp, inn -- R1 49k x --> integrator 1 -------- v1 ---+--- x R2 100k --> integrator 2 --+-- outp, outn
+   (1k source)            op-amp 1, 2 trimcaps                      op-amp 2, 2 trimcaps   2 pF each
+
+   inp, inn -- 500k each -- vcm of both op-amps         x : crossed pair of wires
+   ibias -- bias -- ib1, ib2                            trim2..trim0 -- all four trimcaps
+
 Every figure in this datasheet is tagged with its source and names the run that made it.
 **extracted** means that the op-amp in the bench is the netlist that Magic extracted from its drawn
 layout (capacitance only), while the bias block, the trim capacitors and the resistor network are
 schematic netlists with junction areas and the PDK's estimated wire loads (``cparasitic``).
-**schematic** means that every cell is a schematic netlist. No Verilog-A model exists yet.
+**schematic** means that every cell is a schematic netlist, and **model** that the figure comes from
+the Verilog-A model with the parameters fitted at the same corner.
 
-The runs named here are:
+The runs named here are listed below.
 
-- ``ci-9cd10f9``: ``.ci/run`` on a clean clone of commit 9cd10f9 with an empty HOME, 2026-12-24,
-  1557 s on 8 cores; it ran ``signoff run signoff/aaf.toml`` (SIGNOFF OPEN, only the model cutoff
-  failing) and ``signoff run signoff/opamp.toml`` (SIGNOFF PASS).
-- ``icmr-9cd10f9``: ``make icmr`` on tree 9cd10f9, extracted op-amp, 443 s.
-- ``survey-9cd10f9``: ``make survey`` on tree 9cd10f9, schematic, 63 s.
-- ``crossings-8caf139``: ``make crossings`` on tree 8caf139, extracted op-amp, 1821 s (recorded in
-  ``doc/crossings.md``, the circuit unchanged since).
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - What ran
+   * - ``ci-e65ce7f``
+     - ``.ci/run`` on a clean clone of commit e65ce7f with an empty HOME, 2026-12-24, 1313 s on 8
+       cores: ``signoff run signoff/aaf.toml`` (SIGNOFF PASS, 22 of 22 rows and 3 of 3 faults)
+       and ``signoff run signoff/opamp.toml`` (SIGNOFF PASS)
+   * - ``budget-4a5935c``
+     - ``signoff sim signoff/aaf.toml cutoff`` on tree 4a5935c at typ with ``--at vdd=1.08,1.32``
+       and ``--at temp=-40,85``, and with ``--schematic`` at all four corners
+   * - ``icmr-9cd10f9``
+     - ``make icmr`` on tree 9cd10f9, extracted op-amp, 443 s
+   * - ``survey-9cd10f9``
+     - ``make survey`` on tree 9cd10f9, schematic, 63 s
+   * - ``crossings-8caf139``
+     - ``make crossings`` on tree 8caf139, extracted op-amp, 1821 s (crossings record)
+   * - ``thd-sweep-669bd20-dirty``
+     - ``make thd-sweep`` on tree 669bd20 with its own files not yet committed, extracted op-amp,
+       146 s (THD sweep record)
+   * - ``trim-table-4a5935c-dirty``
+     - ``make trim-table`` on tree 4a5935c with its own files not yet committed, model and
+       extracted op-amp, 700 s (trim table record)
+   * - ``model-spectra-4a5935c-dirty``
+     - ``make model-spectra``, likewise, model and extracted op-amp at typ, 142 s (model spectra
+       record)
+   * - ``model-offset-4a5935c-dirty``
+     - ``make model-offset``, likewise, 1,000 model samples and 30 transistor samples at typ, 628 s
+       (model offset record)
+
+The circuit (cells and layout) is the same in every run listed.
 
 2. Pins
 =======
@@ -70,13 +108,13 @@ The pins of the top cell are listed below.
      - supply
      - 1.08 to 1.32 V
 
-3. Conditions
-=============
+3. Conditions and corners
+=========================
 
 The sign-off corners are given in the table below; the input common mode is 0.6 V, the source
 1 kohm on each side, the load 2 pF on each output and the bias current 5 uA. Every testbench first
 runs the trim search at 27 C and 1.2 V on the corner's models and then returns to the corner. The
-codes are those that every bench of run ``ci-9cd10f9`` printed.
+codes are those that every bench of run ``ci-e65ce7f`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -114,20 +152,24 @@ codes are those that every bench of run ``ci-9cd10f9`` printed.
 
 The crossings of the specification's ranges (slow devices with high RC, fast devices with low RC at
 both supplies, crossed passives at tt, tt cold and hot) are not sign-off corners; each block's
-shortest bench was run there once in run ``crossings-8caf139``, and every binding row held (see the
-crossings record, section 2).
+shortest bench was run there once in run ``crossings-8caf139``, and every binding row held
+(crossings record, section 2).
 
 4. Electrical characteristics
 =============================
 
-The figures below come from run ``ci-9cd10f9`` (``signoff run signoff/aaf.toml``), read from its
-``spec/values.csv``, with the **extracted** op-amp in every bench. The offset and CMRR rows are
-taken over 30 fixed-seed mismatch samples at each corner. Rows marked own row are the project's own
-additions to the specification's rows.
+The table gives every binding row of the specification and every stretch and own row of the
+sign-off configurations at each corner, from run ``ci-e65ce7f``. It is written by
+``doc/characteristics.py`` from the run's ``values.csv``. A row that the specification states at
+fewer corners shows "not run" elsewhere. Where a corner has several figures (the mismatch samples,
+both supplies, the sampling capacitor open), the worst is given, or both bounds for a row with a
+lower and an upper limit.
+
+.. characteristics: begin
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 12 12 12 12
+   :widths: 30 14 10 10 10 10 16
 
    * - Parameter
      - Limit
@@ -135,230 +177,287 @@ additions to the specification's rows.
      - slow_cold
      - fast_hot
      - fast_cold
-   * - Cutoff after trim (kHz)
-     - 235 to 265
-     - 253.12
-     - 254.25
-     - 252.14
-     - 256.56
-   * - Passband gain at 1 kHz (dB), own row
-     - within 0.3
-     - -0.027
-     - -0.050
-     - -0.008
-     - -0.007
-   * - Passband peaking (dB), own row
-     - at most 0.3
-     - 0.027
-     - 0.015
-     - 0.040
-     - 0.021
-   * - Output offset, mean -/+ 3 sigma (mV)
-     - within 7.5
-     - -2.94 / 3.25
-     - -2.88 / 3.12
-     - -3.00 / 3.36
-     - -2.84 / 3.06
-   * - CMRR at 10 kHz, worst / best sample (dB)
-     - at least 45
-     - 75.6 / 93.1
-     - 75.4 / 96.1
-     - 76.6 / 99.1
-     - 78.9 / 96.2
-   * - THD, 0.8 Vppd at 20 kHz (dBc)
-     - at most -60
+     - Source
+   * - Cutoff after trim
+     - 235 to 265 kHz
+     - 253.1
+     - 254.2
+     - 252.1
+     - 256.6
+     - extracted op-amp, ci-e65ce7f
+   * - Output offset, mean -/+ 3 sigma, 30 samples
+     - -7.5 to 7.5 mV
+     - -2.945 / 3.246
+     - -2.877 / 3.122
+     - -3 / 3.356
+     - -2.841 / 3.062
+     - extracted op-amp, ci-e65ce7f
+   * - CMRR at 10 kHz, worst of 30 samples
+     - at least 45 dB
+     - 75.55
+     - 75.41
+     - 76.64
+     - 78.91
+     - extracted op-amp, ci-e65ce7f
+   * - THD, 0.8 Vppd at 20 kHz
+     - at most -60 dBc
      - not run
      - -103.4
      - not run
      - not run
-   * - Phase margin, op-amp 1 loop (deg)
-     - at least 55
-     - 82.5
-     - 77.3
-     - 87.1
-     - 90.4
-   * - Phase margin, op-amp 2 loop (deg)
-     - at least 55
-     - 70.8
-     - 65.8
-     - 75.5
+     - extracted op-amp, ci-e65ce7f
+   * - Phase margin, op-amp 1 loop
+     - at least 55 deg
+     - 82.54
+     - 77.33
+     - 87.11
+     - 90.41
+     - extracted op-amp, ci-e65ce7f
+   * - Phase margin, op-amp 2 loop
+     - at least 55 deg
+     - 70.83
+     - 65.78
+     - 75.45
      - 79.1
-   * - Phase margin, CM loop 1 (deg)
-     - at least 45
-     - 65.8
-     - 62.3
-     - 69.2
-     - 71.3
-   * - Phase margin, CM loop 2 (deg)
-     - at least 45
-     - 59.9
-     - 55.9
-     - 63.7
-     - 65.2
-   * - Phase margin, op-amp 2 loop, sampling capacitor open (deg), own row
-     - at least 55
-     - 80.9
-     - 75.9
-     - 85.3
-     - 89.0
-   * - Phase margin, CM loop 2, sampling capacitor open (deg), own row
-     - at least 45
-     - 65.7
-     - 62.3
-     - 69.1
-     - 71.3
-   * - Downward gain margin, CM loop 1 (dB), own row
-     - at least 20
-     - 36.2
-     - 35.6
-     - 37.0
-     - 37.0
-   * - Downward gain margin, CM loop 2 (dB), own row
-     - at least 20
-     - 42.9
-     - 37.8
-     - 44.7
-     - 42.5
-   * - Output noise, 1 kHz to 1 MHz (uVrms)
-     - at most 100
-     - 62.9
+     - extracted op-amp, ci-e65ce7f
+   * - Phase margin, CM loop 1
+     - at least 45 deg
+     - 65.79
+     - 62.33
+     - 69.15
+     - 71.32
+     - extracted op-amp, ci-e65ce7f
+   * - Phase margin, CM loop 2
+     - at least 45 deg
+     - 59.89
+     - 55.91
+     - 63.67
+     - 65.19
+     - extracted op-amp, ci-e65ce7f
+   * - Output noise, 1 kHz to 1 MHz
+     - at most 100 uV
+     - 62.94
      - not run
      - not run
      - not run
-   * - Supply power (uW)
-     - at most 360
+     - extracted op-amp, ci-e65ce7f
+   * - Supply power
+     - at most 360 uW
      - 261.9
      - not run
      - not run
      - not run
-   * - Two-tone rejection, 20 kHz less 1 MHz (dB)
-     - at least 20
+     - extracted op-amp, ci-e65ce7f
+   * - Two-tone rejection, 20 kHz less 1 MHz, at typ
+     - at least 20 dB
+     - 24.49
+     - not run
+     - not run
+     - not run
+     - extracted op-amp, ci-e65ce7f
+   * - Two-tone rejection, 20 kHz less 1 MHz
+     - at least 20 dB
      - 24.49
      - 24.26
      - 24.71
      - 24.23
-   * - Start-up settling (us)
-     - at most 50
-     - 0.83
-     - 0.74
-     - 0.92
-     - 0.91
-   * - Start-up settling at 1.08 V (us), own row
-     - at most 50
+     - extracted op-amp, ci-e65ce7f
+   * - Start-up settling
+     - at most 50 us
+     - 0.8329
+     - 0.7358
+     - 0.9174
+     - 0.9139
+     - extracted op-amp, ci-e65ce7f
+   * - Model cutoff against the extracted filter
+     - -3 to 3 %
+     - -0.836
+     - -0.604
+     - -1.058
+     - -0.771
+     - model against extracted, ci-e65ce7f
+   * - Output offset within 4 mV (stretch)
+     - -4 to 4 mV
+     - -2.945 / 3.246
+     - -2.877 / 3.122
+     - -3 / 3.356
+     - -2.841 / 3.062
+     - extracted op-amp, ci-e65ce7f
+   * - Attenuation at 2 MHz on the model (stretch)
+     - at least 34 dB
+     - 36.7
+     - 36.4
+     - 36.99
+     - 36.35
+     - model, ci-e65ce7f
+   * - Passband peaking
+     - at most 0.3 dB
+     - 0.0266
+     - 0.0154
+     - 0.0399
+     - 0.0212
+     - extracted op-amp, ci-e65ce7f
+   * - Passband gain at 1 kHz
+     - -0.3 to 0.3 dB
+     - -0.0267
+     - -0.0497
+     - -0.0076
+     - -0.0067
+     - extracted op-amp, ci-e65ce7f
+   * - Model cutoff at the searched code
+     - 235 to 265 kHz
+     - 251
+     - 252.7
+     - 249.5
+     - 254.6
+     - model, ci-e65ce7f
+   * - Phase margin, op-amp 2 loop, sampling capacitor open
+     - at least 55 deg
+     - 80.92
+     - 75.94
+     - 85.27
+     - 88.99
+     - extracted op-amp, ci-e65ce7f
+   * - Phase margin, CM loop 2, sampling capacitor open
+     - at least 45 deg
+     - 65.74
+     - 62.26
+     - 69.12
+     - 71.35
+     - extracted op-amp, ci-e65ce7f
+   * - Downward gain margin, CM loop 1
+     - at least 20 dB
+     - 36.16
+     - 35.57
+     - 37.04
+     - 37.03
+     - extracted op-amp, ci-e65ce7f
+   * - Downward gain margin, CM loop 2
+     - at least 20 dB
+     - 42.88
+     - 37.81
+     - 44.69
+     - 42.54
+     - extracted op-amp, ci-e65ce7f
+   * - Start-up settling, fast devices at 1.08 V
+     - at most 50 us
      - not run
      - not run
-     - 0.91
-     - 0.91
-
-
-The rows that the specification states at one corner (THD at slow_cold, noise and power at typ)
-were run only there. The offset's mean and sigma follow from the 3-sigma bounds: the mean is 0.11 to
-0.18 mV and the sigma 0.98 to 1.06 mV over the four corners.
-
-The op-amp figures below come from the op-amp testbench of the same run (``benches/opamp.sp``,
-stretch rows of ``signoff/aaf.toml``), with the extracted op-amp in an integrator loaded as op-amp
-1 is loaded in the filter, and from the trim-capacitor bench. The offset sigma comes from
-``benches/opamp_offset.sp`` over 30 fixed-seed samples at typ. These rows are design targets, not
-limits of the specification.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 12 12 12 12
-
-   * - Parameter
-     - Limit
-     - typ
-     - slow_cold
-     - fast_hot
-     - fast_cold
-   * - Loop crossover (MHz)
-     - at least 10
-     - 13.3
-     - 17.4
-     - 10.9
-     - 20.5
-   * - Phase margin in the integrator (deg)
-     - at least 62
-     - 83.5
-     - 78.4
-     - 88.0
-     - 91.8
-   * - Loop gain of integrator 2 at 20 kHz (dB)
-     - at least 35
-     - 36.6
-     - 37.8
-     - 35.5
-     - 39.5
-   * - Input noise at 100 kHz (nV/rtHz)
-     - at most 20
+     - 0.9131
+     - 0.9103
+     - extracted op-amp, ci-e65ce7f
+   * - Op-amp input offset sigma, 30 samples (stretch)
+     - at most 0.38 mV
+     - 0.3926
+     - not run
+     - not run
+     - not run
+     - extracted op-amp, ci-e65ce7f
+   * - Op-amp input noise at 100 kHz (stretch)
+     - at most 20 nV/rtHz
      - 15.4
-     - 12.5
-     - 17.9
+     - 12.48
+     - 17.94
      - 11.7
-   * - Input offset sigma, 30 samples (mV)
-     - at most 0.38
-     - 0.393
-     - not run
-     - not run
-     - not run
-   * - Bias block and both op-amps (uA)
-     - at most 225
+     - extracted op-amp, ci-e65ce7f
+   * - Op-amp loop crossover in integrator 1 (stretch)
+     - at least 10 MHz
+     - 13.3
+     - 17.45
+     - 10.88
+     - 20.52
+     - extracted op-amp, ci-e65ce7f
+   * - Op-amp phase margin in integrator 1 (stretch)
+     - at least 62 deg
+     - 83.49
+     - 78.37
+     - 87.96
+     - 91.78
+     - extracted op-amp, ci-e65ce7f
+   * - Loop gain of integrator 2 at 20 kHz (stretch)
+     - at least 35 dB
+     - 36.65
+     - 37.83
+     - 35.55
+     - 39.5
+     - extracted op-amp, ci-e65ce7f
+   * - Bias block and both op-amps (stretch)
+     - at most 225 uA
      - 218.4
      - 206.1
      - 230.4
      - 220.1
-   * - Trim switch at 1.08 V (ohm)
-     - at most 2100
-     - 163
+     - extracted op-amp, ci-e65ce7f
+   * - 4 Cu trim switch at 1.08 and 1.32 V (stretch)
+     - at most 2100 ohm
+     - 162.5
      - 1602
-     - 63
-     - 112
-   * - Trim switch at 1.32 V (ohm)
-     - at most 2100
-     - 111
-     - 289
-     - 55
-     - 84
-
-
-The op-amp input offset sigma misses its budget of 0.38 mV by 3 %; the filter's offset row holds
-with more than half its range to spare. The supply current misses its 225 uA target at fast_hot by
-2.4 %; the power row holds with 98 uW of margin at typ. At the crossings (run ``crossings-8caf139``)
-the supply current reaches 229.9 uA at ff, 85 C, 1.32 V, the loop gain of integrator 2 at 20 kHz
-falls to 34.2 dB at ff, 85 C, 1.08 V and 34.9 dB at tt, 85 C, and the CM loop 2 margin is 54.2 deg at
-ff, 85 C, 1.32 V against its row of 45 deg.
-
-The drawn op-amp has its own configuration, ``signoff/opamp.toml``, judged in run ``ci-9cd10f9``
-(SIGNOFF PASS): DRC without errors, LVS matched, capacitance-only extraction, and the figures
-below on the extracted op-amp or the drawn layout.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Limit
-     - Figure
-     - Source
-   * - Phase margin of the op-amp loaded as op-amp 1 (deg)
-     - at least 55
-     - 78.4 (slow_cold) to 91.8 (fast_cold)
-     - extracted
-   * - Farthest point of N+ outside an NWell from a substrate tie (um), own rule script
-     - at most 20
+     - 63.46
+     - 111.6
+     - extracted op-amp, ci-e65ce7f
+   * - Output noise of the resistors (stretch)
+     - at most 52 uV
+     - 51.92
+     - not run
+     - not run
+     - not run
+     - extracted op-amp, ci-e65ce7f
+   * - Output noise of op-amp 1 (stretch)
+     - at most 38 uV
+     - 28.68
+     - not run
+     - not run
+     - not run
+     - extracted op-amp, ci-e65ce7f
+   * - Output noise of op-amp 2 (stretch)
+     - at most 38 uV
+     - 21.04
+     - not run
+     - not run
+     - not run
+     - extracted op-amp, ci-e65ce7f
+   * - Op-amp phase margin in integrator 1
+     - at least 55 deg
+     - 83.49
+     - 78.37
+     - 87.96
+     - 91.78
+     - extracted, ci-e65ce7f
+   * - N+ to substrate tie, farthest point
+     - at most 20 um
      - 10.95
-     - layout
-   * - Gaps narrower than the wide-metal spacing rules, own rule script
+     - 10.95
+     - 10.95
+     - 10.95
+     - layout, ci-e65ce7f
+   * - Gaps under the wide-metal spacing rules
+     - at most 0
      - 0
      - 0
-     - layout
+     - 0
+     - 0
+     - layout, ci-e65ce7f
 
-5. Input common-mode range
-==========================
+.. characteristics: end
 
-The input common-mode range below comes from run ``icmr-9cd10f9`` (``benches/icmr.sp``, extracted
-op-amp). The input common mode ramps at 1 mV/us, up to the supply and down to ground, under a
-100 mVpp differential tone at 100 kHz; the range ends where the output common mode leaves the input
-common mode by more than 50 mV or the tone's gain moves by more than 1 dB.
+Every binding row holds at every corner, and so do the own rows. Two stretch rows, design targets
+that gate nothing, are missed. The op-amp input offset sigma reads 0.393 mV against 0.38 mV;
+its bench holds op-amp 1 in the first integrator's resistor network, so the figure includes that
+network's mismatch, and the filter's offset row holds with half its range to spare. The supply
+current of the bias block and both op-amps reads 230.4 uA at fast_hot against 225 uA, and
+the power row holds at typ. At the crossings (run ``crossings-8caf139``) the supply current reaches
+229.9 uA at ff, 85 C, 1.32 V, the loop gain of integrator 2 at 20 kHz falls to 34.2 dB at ff, 85 C,
+1.08 V and 34.9 dB at tt, 85 C, and the CM loop 2 margin is 54.2 deg at ff, 85 C, 1.32 V against
+its row of 45 deg. Both misses are listed in ``signoff/pending``.
+
+The filter has no logic that acts during a run. The trim word is a set of static pins, decoded by
+inverters inside each trim capacitor, so no logic bench, reset test or digital flow applies, and
+the trim is checked through the trim search that every bench runs and through the trimcap bench.
+
+The input common-mode range below was measured in run ``icmr-9cd10f9`` (``benches/icmr.sp``,
+extracted op-amp). The input common mode ramps at 1 mV/us, up to the supply and down to ground,
+under a 100 mVpp differential tone at 100 kHz. The range ends where the output common mode leaves
+the input common mode by more than 50 mV or the tone's gain moves by more than 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -373,16 +472,266 @@ common mode by more than 50 mV or the tone's gain moves by more than 1 dB.
      - 0.215
      - 1.155
 
-The filter is specified at an input common mode of 0.6 V; the range leaves at least 265 mV on each
-side of it at slow_cold.
+The filter is specified at an input common mode of 0.6 V, and the range leaves at least 265 mV on
+each side of it at slow_cold.
 
-6. Budgets
-==========
+5. Model
+========
+
+``model/aaf.va`` is a Verilog-A model for OpenVAF of the whole filter. It restates the two state
+equations as fully differential integrators in half-circuit form, each with a single-pole op-amp
+(DC gain and gain-bandwidth), an input offset and white plus flicker input noise. The integrating
+capacitance is a function of the trim code, C(code) = cfixed + b0 cbit0 + b1 cbit1 + b2 cbit2, the
+resistors carry their thermal noise, and the source resistance is a parameter, so the model's inputs
+are driven by an ideal source. The outputs sit at the input common mode, as the CMFB holds them.
+``make model`` compiles it to ``build/model/aaf.osdi``.
+
+The command bench ``model`` of ``signoff/aaf.toml`` (``benches/model.py``) takes every parameter
+at the corner it runs. It runs the op-amp deck on the extracted op-amp and reads the DC gain and
+gain-bandwidth from a single-pole fit to its open-loop gain (``aafmeas/fit.py``) and the input noise
+density and flicker corner from its ``.noise``. It runs the trimcap deck for the capacitance at each
+code and the resistor deck for the network at the corner's temperature. It then runs the
+transistor cutoff deck, whose shared trim search picks the code, runs the model at that code and
+prints both cutoffs. Nothing is shared between corners or cached. The parameters fitted in run
+``ci-e65ce7f`` are given below.
+
+.. model parameters: begin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter, run ci-e65ce7f
+     - typ
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - Trim code from the search
+     - 3
+     - 7
+     - 0
+     - 0
+   * - Op-amp DC gain (dB)
+     - 59.0
+     - 59.1
+     - 58.9
+     - 64.1
+   * - Op-amp gain-bandwidth (MHz)
+     - 16.55
+     - 21.70
+     - 13.42
+     - 19.74
+   * - Op-amp input noise, white (nV/rtHz)
+     - 15.4
+     - 12.5
+     - 17.9
+     - 11.7
+   * - Op-amp flicker corner (kHz)
+     - 24.8
+     - 26.3
+     - 23.7
+     - 25.0
+   * - Fixed capacitance (pF)
+     - 7.411
+     - 6.673
+     - 8.150
+     - 8.146
+   * - Bit 0 capacitance (pF)
+     - 0.5294
+     - 0.4766
+     - 0.5821
+     - 0.5819
+   * - Bit 1 capacitance (pF)
+     - 1.0587
+     - 0.9532
+     - 1.1643
+     - 1.1637
+   * - Bit 2 capacitance (pF)
+     - 2.1174
+     - 1.9064
+     - 2.3285
+     - 2.3274
+   * - Input resistor, on chip (kohm)
+     - 49.00
+     - 43.68
+     - 54.50
+     - 53.38
+   * - Damping resistor (kohm)
+     - 50.00
+     - 44.57
+     - 55.61
+     - 54.47
+   * - Output feedback resistor (kohm)
+     - 50.00
+     - 44.57
+     - 55.61
+     - 54.47
+   * - R2 (kohm)
+     - 100.00
+     - 89.15
+     - 111.22
+     - 108.94
+   * - Model cutoff (kHz)
+     - 251.00
+     - 252.71
+     - 249.47
+     - 254.58
+   * - Transistor cutoff (kHz)
+     - 253.12
+     - 254.25
+     - 252.14
+     - 256.56
+   * - Model against transistors (%)
+     - -0.84
+     - -0.60
+     - -1.06
+     - -0.77
+   * - Model attenuation at 2 MHz (dB)
+     - 36.7
+     - 36.4
+     - 37.0
+     - 36.4
+
+.. model parameters: end
+
+The planted fault ``trim_bit2_on_trim1`` drives the bit 2 switches of every trim capacitor from
+trim1. The trimcap deck then finds bit 1 worth 6 Cu and bit 2 nothing, the fitted capacitance
+carries that into the model, and the own row model_fc fails at typ, where no code lands near 250
+kHz. A model bench run at typ on a copy of tree 4a5935c with the patch applied gave 213.1 kHz with
+code 6, the transistors 214.5 kHz. In run ``ci-e65ce7f`` signoff applied the patch itself and
+model_fc failed at typ with 213.1 kHz (codes 0 to 7 reach 14, 15, 20 and 21 Cu only), so the fault
+was caught.
+
+6. Typical curves
+=================
+
+The transistor curves are drawn by ``doc/plots.py`` from the data files of run ``ci-e65ce7f``, and
+the response over codes from the typ model parameters of the same run.
+
+.. figure:: figures/response.png
+
+   Differential response after trim at each corner, extracted op-amp, run ``ci-e65ce7f``.
+
+.. figure:: figures/response_codes.png
+
+   Response at every code at typ, model with the parameters of run ``ci-e65ce7f``.
+
+.. figure:: figures/model_noise.png
+
+   Output noise density at typ, model against the extracted op-amp's ``.noise``, run
+   ``model-spectra-4a5935c-dirty``.
+
+.. figure:: figures/model_stopband.png
+
+   Response to 20 MHz at typ, model against the extracted op-amp, run
+   ``model-spectra-4a5935c-dirty``. Above 2 MHz the model attenuates up to 5.5 dB more.
+
+.. figure:: figures/thd_spectrum.png
+
+   Output spectrum of a 0.8 Vppd 20 kHz output at slow_cold, extracted op-amp, run ``ci-e65ce7f``.
+
+.. figure:: figures/thd_sweep.png
+
+   THD against output amplitude at 5 to 100 kHz, slow_cold, extracted op-amp, run
+   ``thd-sweep-669bd20-dirty``. THD stays below -90 dBc up to 1.2 Vppd at every tone.
+
+.. figure:: figures/two_tone.png
+
+   Two-tone transient at typ, 0.2 V differential at 20 kHz and at 1 MHz, extracted op-amp, run
+   ``ci-e65ce7f``.
+
+.. figure:: figures/opamp_layout.png
+
+   The op-amp layout, drawn by ``make layout-png`` from ``build/gds/opamp.gds``.
+
+7. Error budgets
+================
+
+The cutoff, offset and noise budgets below split each figure into its shares. Every share names
+the run or the model it comes from, and the design targets are those of the plan.
+
+The cutoff shares are given against 250 kHz. The trim step is the residual that the search leaves at
+27 C and 1.2 V, and the other shares move the cutoff from there at a fixed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 34 28
+
+   * - Share
+     - Design target
+     - Figure
+     - Source
+   * - Trim step
+     - up to 3.6 %
+     - +0.4 % (typ), +0.1 % (slow_cold), +0.9 % (fast_hot, fast_cold) on the model; +1.2, +0.9
+       and +1.8 % on the transistors
+     - model, run ``trim-table-4a5935c-dirty``; extracted op-amp, trim search of run
+       ``budget-4a5935c``
+   * - Temperature, -40 to 85 C
+     - +-1.1 %
+     - +0.8 % at -40 C and -1.0 % at 85 C (typ, code 3)
+     - extracted op-amp, run ``budget-4a5935c``; the model gives +0.9 and -1.2 %
+   * - Supply, 1.08 to 1.32 V
+     -
+     - -0.05 % at 1.08 V, +0.04 % at 1.32 V (typ)
+     - extracted op-amp, run ``budget-4a5935c``
+   * - Op-amp gain-bandwidth
+     - +1 %, absorbed by the trim
+     - +0.51 % (typ), +0.31 % (slow_cold), +0.65 % (fast_hot), +0.53 % (fast_cold)
+     - model with the fitted op-amps against ideal ones, parameters of run ``ci-e65ce7f``
+   * - Extraction of the op-amp
+     -
+     - +0.03 to +0.05 % at every corner
+     - extracted op-amp in run ``ci-e65ce7f`` against the schematic op-amp in run ``budget-4a5935c``
+   * - Switch resistance
+     - 0.3 %
+     - below 0.1 %
+     - analysis: the 4 Cu group's 1.6 kohm (slow_cold, 1.08 V, run ``ci-e65ce7f``) gives a loss
+       tangent of omega R C4 (C4 / C) = 0.0009 at 250 kHz, which moves the cutoff by far less
+
+The transistor cutoff lies 0.6 to 1.1 % above the model's at every corner and temperature (trim
+table). The model holds the fitted op-amps, resistors and capacitors but not the summing-node and
+output parasitics of the transistor filter, and the row model_cutoff allows 3 %.
+
+The output offset is 3 Vos1 - Vos2 to first order, so op-amp 1 reaches the output with a noise gain
+of 3 and op-amp 2 with 1. The resistors carry no DC current, because the summing nodes, the inputs
+and the outputs all sit at the common mode, so their mismatch reaches the output only through the
+2 mV common-mode error of the op-amps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 34 28
+
+   * - Share
+     - Design target (sigma)
+     - Figure (sigma)
+     - Source
+   * - Op-amp 1, gain 3
+     - 1.14 mV
+     - 3 x 0.393 mV = 1.18 mV
+     - extracted op-amp, row opamp_offset_sigma of run ``ci-e65ce7f`` (it holds the first
+       integrator's resistor mismatch too)
+   * - Op-amp 2, gain 1
+     - 0.38 mV
+     - 0.393 mV, taken equal to op-amp 1's
+     - as above
+   * - Resistors
+     -
+     - below 0.01 mV
+     - analysis: 0.05 % unit spread times the 2 mV common-mode error
+   * - Sum in power
+     - 1.20 mV (4.0 mV at 3 sigma with the estimate's spread)
+     - 1.24 mV; 1.227 mV over 1,000 model samples
+     - analysis; model, run ``model-offset-4a5935c-dirty``
+   * - Filter, 30 samples
+     - 2.5 mV (7.5 mV row at 3 sigma)
+     - 1.03 mV at typ
+     - extracted op-amp, row offset of run ``ci-e65ce7f``
 
 The output noise at typ splits as follows. The shares are the figures of the noise bench of run
-``ci-9cd10f9`` (rows noise_resistors, noise_op1 and noise_op2 of ``signoff/aaf.toml``), summed from
-the individual noise sources of the integrated ``.noise`` plot; they add in power to the total, and
-the rest is the bias block and the trim switches.
+``ci-e65ce7f`` (rows noise_resistors, noise_op1 and noise_op2), summed from the individual noise
+sources of the integrated ``.noise`` plot. They add in power to the total, and the rest is the bias
+block and the trim switches.
 
 .. list-table::
    :header-rows: 1
@@ -390,41 +739,27 @@ the rest is the bias block and the trim switches.
    * - Source
      - Budget (uVrms)
      - Extracted op-amp (uVrms)
+     - Model, run ``model-spectra-4a5935c-dirty`` (uVrms)
    * - Resistors, including the 1 kohm source
      - 52
      - 51.9
+     - 51.7
    * - Op-amp 1
      - 54 for both op-amps
      - 28.7
+     - 30.2
    * - Op-amp 2
      -
      - 21.0
+     - 20.4
    * - Bias and trim switches
      -
      - 1.0
+     - not modelled
    * - Total
      - 75 (row 100)
      - 62.9
-
-The budgets of the cutoff and the offset wait for the Verilog-A model, which will carry the shares.
-
-7. Typical curves
-=================
-
-The curves are drawn by ``doc/plots.py`` from the data files of run ``ci-9cd10f9``.
-
-.. figure:: figures/response.png
-
-   Differential response after trim at each corner, extracted op-amp, run ``ci-9cd10f9``.
-
-.. figure:: figures/two_tone.png
-
-   Two-tone transient at typ, 0.2 V differential at 20 kHz and at 1 MHz, extracted op-amp, run
-   ``ci-9cd10f9``.
-
-.. figure:: figures/thd_spectrum.png
-
-   Output spectrum of a 0.8 Vppd 20 kHz output at slow_cold, extracted op-amp, run ``ci-9cd10f9``.
+     - 63.2
 
 8. Trim
 =======
@@ -434,7 +769,13 @@ C(code) = Cu (14 + code) runs from 7.41 to 11.12 pF at typ. A switched unit is c
 of 44 um on the op-amp input side with an NMOS of 4 um in parallel, which holds the switch at
 1.32 V, and a small transmission gate ties the free plate of an open unit to the op-amp output. The
 trim search in ``benches/trim.inc`` keeps the code whose -3 dB point at 27 C and 1.2 V lies nearest
-to 250 kHz.
+to 250 kHz. The trim table record gives the model's cutoff at every code, corner and temperature
+against the transistors at the searched code. The residual there stays within +1.83 % and -1.11 %
+of 250 kHz, and the model lies 0.60 to 1.06 % below the transistors.
+
+.. figure:: figures/trim_table.png
+
+   Model cutoff against code at each corner, 27 C, run ``trim-table-4a5935c-dirty``.
 
 9. Layout
 =========
@@ -444,11 +785,8 @@ kit's PCells (``layout/devices.py``), 183.5 um by 74.4 um. The input pair is a c
 of unit fingers with dummies at both ends of every row; tail, mirror and CMFB units stand in rows
 with dummies; the two Miller capacitors and the two CM-sense resistors are drawn symmetric. Every
 port is labelled on metal in the top cell. The bias block, the trim capacitors and the resistor
-network are not drawn.
-
-.. figure:: figures/opamp_layout.png
-
-   The op-amp layout, drawn by ``make layout-png`` from ``build/gds/opamp.gds``.
+network are not drawn. In run ``ci-e65ce7f`` the layout passed DRC with no error and LVS with a
+match, and its capacitance-only extraction is the op-amp of every filter bench.
 
 10. Operating-point survey
 ==========================
@@ -457,12 +795,15 @@ Run ``survey-9cd10f9`` printed the saturation margin (VDS less VDsat) of every M
 corner, on the schematic. Every op-amp device keeps at least 40.6 mV (the bias sinks xmbp and xmbn
 at slow_cold). The bias block's self-biased cascode does not: xmnic sits 84.8 mV below VDsat at
 fast_hot, xmni 7.3 mV below, and xmpt, xmp1, xmp2 and xmnt keep only 8 to 16 mV. The survey shows
-5.0 uA through xmni and xmnic at every corner and no row moves with it; the item stays open in
+5.0 uA through xmni and xmnic at every corner and no row moves with it. Two reworks were
+simulated and not kept (design failure notes, 1.16), and the item stays open in
 ``signoff/pending``.
 
 11. Records
 ===========
 
 The review findings with their coverage are in the design review record, the design failures met
-and their fixes in the design failure notes, and the block benches at the crossings in the
-crossings record (``doc/design_review.rst``, ``doc/failures.rst``, ``doc/crossings.md``).
+and their fixes in the design failure notes, the block benches at the crossings in the crossings
+record, and the long records in the trim table, the model spectra, the model offset and the THD
+sweep records (``doc/design_review.rst``, ``doc/failures.rst``, ``doc/crossings.md``,
+``doc/trim_table.md``, ``doc/model_spectra.md``, ``doc/model_offset.md``, ``doc/thd_sweep.md``).
