@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import itertools
 import re
 import sys
@@ -12,7 +11,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from survey import NUMBER, ROOT, complaint, read_config, simulate, tree_name, tree_text
+from survey import NUMBER, ROOT, read_config, simulate_all, tree_name, tree_text
 
 BUILD = Path("build") / "crossings"
 CONFIG = "benches/aids.toml"
@@ -187,29 +186,16 @@ def main(argv=None):
 
     pairs = [(bench, crossing) for bench in arguments.benches for crossing in crossings]
 
-    def run(pair):
-        bench, crossing = pair
-        return simulate(arguments.signoff, [arguments.config, bench, "--corner", crossing],
-                        BUILD / bench / crossing)
+    folders = {BUILD / bench / crossing: (bench, crossing) for bench, crossing in pairs}
+    runs = [("%s at %s" % pair, [arguments.config, pair[0], "--corner", pair[1]], out)
+            for out, pair in folders.items()]
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        finished = dict(zip(pairs, pool.map(run, pairs)))
+    def read(out):
+        bench, crossing = folders[out]
+        return read_runs(ROOT / out / "spec" / bench, crossing, known), []
 
-    results = {}
-    notes = []
-    for bench, crossing in pairs:
-        result = finished[bench, crossing]
-        if result.returncode != 0:
-            notes.append(f"{bench} at {crossing}: signoff sim exited {result.returncode}: "
-                         f"{complaint(result)}")
-            results[bench, crossing] = None
-            continue
-        try:
-            results[bench, crossing] = read_runs(ROOT / BUILD / bench / crossing / "spec" / bench,
-                                                 crossing, known)
-        except (OSError, ValueError) as error:
-            notes.append(f"{bench} at {crossing}: {error}")
-            results[bench, crossing] = None
+    values, notes = simulate_all(arguments.signoff, runs, arguments.jobs, read)
+    results = dict(zip(pairs, values))
 
     body, failed = table(arguments.benches, crossings, results, rows)
     text = "\n".join([

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import fnmatch
 import re
 import subprocess
@@ -87,6 +88,32 @@ def simulate(signoff, arguments, out, jobs=1):
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "signoff.log").write_text(result.stdout + result.stderr)
     return result
+
+
+def simulate_all(signoff, runs, jobs, read):
+    """Each run (label, arguments, out) as its own signoff sim, jobs at once, then read(out).
+
+    read gives a value and a list of notes. A sim that fails or a folder that read cannot take
+    gives None and a note instead, so that the caller records the failure.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        finished = list(pool.map(lambda run: simulate(signoff, run[1], run[2]), runs))
+
+    values, notes = [], []
+    for (label, _, out), result in zip(runs, finished):
+        if result.returncode != 0:
+            notes.append(f"{label}: signoff sim exited {result.returncode}: {complaint(result)}")
+            values.append(None)
+            continue
+        try:
+            value, extra = read(out)
+        except (OSError, ValueError) as error:
+            notes.append(f"{label}: {error}")
+            values.append(None)
+            continue
+        values.append(value)
+        notes += [f"{label}: {note}" for note in extra]
+    return values, notes
 
 
 # ------------------------------------------------------------------------------

@@ -4,14 +4,13 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import math
 import sys
 import time
 from pathlib import Path
 
 from crossings import read_figures
-from survey import ROOT, complaint, simulate, tree_name, tree_text
+from survey import ROOT, simulate_all, tree_name, tree_text
 
 BUILD = Path("build") / "thd_sweep"
 CONFIG = "benches/aids.toml"
@@ -238,33 +237,14 @@ def main(argv=None):
     start = time.monotonic()
     tree = tree_name()
 
-    def folder(tone):
-        return BUILD / ("%s_khz" % khz(tone))
+    def read(out):
+        figures, guards = read_run(ROOT / out)
+        return result(figures), guards
 
-    def run(tone):
-        return simulate(arguments.signoff, [arguments.config, BENCH, "--corner", CORNER,
-                                            "--at", "fin=%g" % tone], folder(tone))
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        finished = dict(zip(TONES, pool.map(run, TONES)))
-
-    results = {}
-    notes = []
-    for tone in TONES:
-        name = "%s kHz" % khz(tone)
-        if finished[tone].returncode != 0:
-            notes.append(f"{name}: signoff sim exited {finished[tone].returncode}: "
-                         f"{complaint(finished[tone])}")
-            results[tone] = None
-            continue
-        try:
-            figures, guards = read_run(ROOT / folder(tone))
-            results[tone] = result(figures)
-        except (OSError, ValueError) as error:
-            notes.append(f"{name}: {error}")
-            results[tone] = None
-            continue
-        notes += [f"{name}: {guard}" for guard in guards]
+    runs = [("%s kHz" % khz(tone), [arguments.config, BENCH, "--corner", CORNER, "--at", "fin=%g" % tone],
+             BUILD / ("%s_khz" % khz(tone))) for tone in TONES]
+    values, notes = simulate_all(arguments.signoff, runs, arguments.jobs, read)
+    results = dict(zip(TONES, values))
 
     seconds = time.monotonic() - start
     command = "%s sim %s %s --corner %s --at fin=HZ -j 1" % (

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import shutil
 import sys
 import time
@@ -17,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from crossings import read_figures  # noqa: E402
-from survey import ROOT, complaint, read_config, simulate, tree_name, tree_text  # noqa: E402
+from survey import ROOT, read_config, simulate_all, tree_name, tree_text  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from aafmeas import fit  # noqa: E402
@@ -254,33 +253,17 @@ def main(argv=None):
             raise ValueError(f"{CORNERS_FROM} needs one row {wanted} with min and max")
         rows[wanted] = found[0]
     names = [corner["name"] for corner in corners]
-    runs = [(corner, temperature) for corner in names for temperature in TEMPERATURES]
+    keys = [(corner, temperature) for corner in names for temperature in TEMPERATURES]
 
-    def run(key):
-        corner, temperature = key
-        out = BUILD / ("%s_temp_%d" % key)
+    runs = []
+    for corner, temperature in keys:
+        out = BUILD / ("%s_temp_%d" % (corner, temperature))
         shutil.rmtree(ROOT / out, ignore_errors=True)
-        result = simulate(arguments.signoff, [arguments.config, BENCH, "--corner", corner,
-                                              "--at", "temp=%d" % temperature], out)
-        return out, result
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        finished = dict(zip(runs, pool.map(run, runs)))
-
-    results = {}
-    notes = []
-    for key in runs:
-        out, result = finished[key]
-        label = "%s at %d C" % key
-        if result.returncode != 0:
-            notes.append(f"{label}: signoff sim exited {result.returncode}: {complaint(result)}")
-            results[key] = None
-            continue
-        try:
-            results[key] = read_run(ROOT / out)
-        except (OSError, ValueError) as error:
-            notes.append(f"{label}: {error}")
-            results[key] = None
+        runs.append(("%s at %d C" % (corner, temperature),
+                     [arguments.config, BENCH, "--corner", corner, "--at", "temp=%d" % temperature], out))
+    values, notes = simulate_all(arguments.signoff, runs, arguments.jobs,
+                                 lambda out: (read_run(ROOT / out), []))
+    results = dict(zip(keys, values))
 
     trim, failed = trim_table(names, results)
     codes = code_table(names, results)

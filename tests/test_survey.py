@@ -54,3 +54,29 @@ def test_missing_device_shows_failed():
 def test_garbled_device_line_fails():
     with pytest.raises(ValueError, match="xop1.xmt1"):
         survey.read_printout((CASES / "survey_garbled.log").read_text())
+
+
+# ------------------------------------------------------------------------------
+# Several sims at once
+# ------------------------------------------------------------------------------
+
+def test_every_run_gives_a_value_or_a_note(tmp_path):
+    def read(out):
+        if out.name == "garbled":
+            raise ValueError("no figure")
+        return out.name, ["guard withheld a figure"] if out.name == "guarded" else []
+
+    runs = [(name, ["deck.toml", "bench"], tmp_path / name) for name in ("clean", "garbled", "guarded")]
+    values, notes = survey.simulate_all("true", runs, 2, read)
+    assert values == ["clean", None, "guarded"]
+    assert notes == ["garbled: no figure", "guarded: guard withheld a figure"]
+    assert (tmp_path / "clean" / "signoff.log").is_file()
+
+
+def test_failed_sim_is_a_note_and_not_read(tmp_path):
+    def read(out):
+        raise AssertionError("a failed sim must not be read")
+
+    values, notes = survey.simulate_all("false", [("one", ["deck.toml"], tmp_path / "one")], 1, read)
+    assert values == [None]
+    assert notes == ["one: signoff sim exited 1: no message"]
