@@ -18,9 +18,13 @@ all: gds model sim
 # ------------------------------------------------------------------------------
 # The kit's PCells run in KLayout's Python, the assembly in gdstk.
 
-gds:
-	$(PYTHON_EXE) layout/devices.py
-	$(PYTHON) layout/opamp.py
+BLOCKS     := opamp bias trimcap aafnet
+
+gds: $(foreach block,$(BLOCKS),gds-$(block))
+
+gds-%:
+	$(PYTHON_EXE) layout/devices.py $*
+	$(PYTHON) layout/$*.py
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py

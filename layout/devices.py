@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# devices.py                 Kit PCells for the op-amp layout
+# devices.py                 Kit PCells for one block layout
 # ==============================================================================
 
 import json
@@ -10,7 +10,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build/layout/devices.gds"
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
@@ -20,8 +19,13 @@ import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
 
 def main():
-    # device list from the size table of opamp.py
-    listing = subprocess.run(["python3", str(ROOT / "layout/opamp.py"), "--pcells"],
+    if len(sys.argv) != 2:
+        sys.exit("usage: devices.py BLOCK")
+    block = sys.argv[1]
+    output = ROOT / f"build/layout/{block}_devices.gds"
+
+    # device list from the size table of the block's script
+    listing = subprocess.run(["python3", str(ROOT / f"layout/{block}.py"), "--pcells"],
                              check=True, capture_output=True, text=True).stdout
     requests = json.loads(listing)
 
@@ -36,11 +40,11 @@ def main():
         static.name = name
         layout.delete_cell(variant.cell_index())
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    output.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
-    layout.write(str(OUTPUT), options)
-    print(f"devices: {len(requests)} cells in {OUTPUT.relative_to(ROOT)}")
+    layout.write(str(output), options)
+    print(f"devices: {len(requests)} cells in {output.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
