@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
 .PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
-        model-spectra model-offset layout-png
+        model-spectra model-offset layout-png usage-notes
 
 all: gds model sim
 
@@ -56,11 +56,26 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The filter's run takes every core. The small block configurations run
+# beside it on two cores each, and their logs are printed after it.
+BESIDE     := $(filter-out signoff/aaf.toml,$(CONFIGS))
+
 signoff: gds model
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@for config in $(BESIDE); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	echo "== $(SIGNOFF) run signoff/aaf.toml"; \
+	$(SIGNOFF) run signoff/aaf.toml; status=$$?; \
+	wait; \
+	for config in $(BESIDE); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -80,10 +95,10 @@ blocks: gds model
 	done
 
 survey: model
-	$(PYTHON) benches/survey.py --signoff $(SIGNOFF) --config benches/aids.toml
+	$(PYTHON) records/survey.py --signoff $(SIGNOFF) --config benches/aids.toml
 
 crossings: gds model
-	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 6
+	$(PYTHON) records/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 6
 
 icmr: gds model
 	@for corner in slow_cold fast_hot; do \
@@ -91,13 +106,16 @@ icmr: gds model
 	done
 
 thd-sweep: gds model
-	$(PYTHON) benches/thd_sweep.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3
+	$(PYTHON) records/thd_sweep.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3
 
 trim-table: gds model
-	$(PYTHON) benches/trim_table.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3
+	$(PYTHON) records/trim_table.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 3
 
 model-spectra: gds model
-	$(PYTHON) benches/model_records.py spectra --signoff $(SIGNOFF)
+	$(PYTHON) records/model_records.py spectra --signoff $(SIGNOFF)
 
 model-offset: gds model
-	$(PYTHON) benches/model_records.py offset --signoff $(SIGNOFF)
+	$(PYTHON) records/model_records.py offset --signoff $(SIGNOFF)
+
+usage-notes: gds model
+	$(PYTHON) records/usage_notes.py --signoff $(SIGNOFF) --config benches/usage.toml --jobs 3

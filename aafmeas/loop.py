@@ -1,5 +1,5 @@
 # ==============================================================================
-# loop.py                    Downward gain margin of a feedback loop
+# loop.py                    Stability margins of a feedback loop
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -25,15 +25,7 @@ def downward_margin(frequency, loop):
     real axis below the unity-gain crossover. None when it never does, so the
     loop has no lower gain bound.
     """
-    frequency = np.asarray(frequency, float)
-    loop = np.asarray(loop, complex)
-    if frequency.shape != loop.shape or frequency.size < 4:
-        raise ValueError("frequency and loop gain must be equal vectors of at least 4 points")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency must be positive and rising")
-    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
-        raise ValueError("loop gain must be finite and nonzero")
-
+    frequency, loop = _checked(frequency, loop)
     decibels = 20 * np.log10(np.abs(loop))
     if decibels[0] <= 0:
         raise ValueError(f"loop gain is {decibels[0]:.1f} dB at the first point, below unity")
@@ -68,3 +60,73 @@ def downward_margin(frequency, loop):
 def _log_interpolate(frequency, index, share):
     low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
     return 10 ** (low + share * (high - low))
+
+
+# ------------------------------------------------------------------------------
+# Phase and gain margin
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Margins:
+    crossover_hz: float
+    phase_margin_deg: float
+    crossings: int
+    gain_margin_db: float | None
+    gain_margin_hz: float | None
+
+
+def margins(frequency, loop):
+    """Phase margin at the last unity-gain crossing, and the gain margin above it.
+
+    The gain margin is how far the loop gain sits below 0 dB where its phase
+    first reaches -180 deg above the crossover; None when it never does within
+    the sweep. crossings counts every pass through 0 dB, so a loop with a
+    shelf that crosses more than once shows it.
+    """
+    frequency, loop = _checked(frequency, loop)
+    decibels = 20 * np.log10(np.abs(loop))
+    if decibels[0] <= 0:
+        raise ValueError(f"loop gain is {decibels[0]:.1f} dB at the first point, below unity")
+    above = decibels > 0
+    passes = np.nonzero(above[:-1] != above[1:])[0]
+    falls = [index for index in passes if above[index]]
+    if not falls:
+        raise ValueError("loop gain never falls to unity")
+    if above[-1]:
+        raise ValueError("loop gain ends above unity at the top of the sweep")
+
+    last = falls[-1]
+    share = decibels[last] / (decibels[last] - decibels[last + 1])
+    crossover = _log_interpolate(frequency, last, share)
+    offset = np.unwrap(np.angle(-loop))
+    margin = np.degrees(offset[last] + share * (offset[last + 1] - offset[last]))
+    margin = margin - 360 * np.floor((margin + 180) / 360)
+
+    # phase from the negative real axis changing sign above the crossover
+    gain_margin = where = None
+    wrapped = np.angle(-loop)
+    for index in range(last + 1, frequency.size - 1):
+        first, second = wrapped[index], wrapped[index + 1]
+        if first == 0:
+            gain_margin, where = -decibels[index], frequency[index]
+            break
+        if first * second < 0 and max(abs(first), abs(second)) <= np.pi / 2:
+            share = first / (first - second)
+            gain_margin = -(decibels[index] + share * (decibels[index + 1] - decibels[index]))
+            where = _log_interpolate(frequency, index, share)
+            break
+    return Margins(crossover_hz=crossover, phase_margin_deg=float(margin), crossings=len(passes),
+                   gain_margin_db=None if gain_margin is None else float(gain_margin),
+                   gain_margin_hz=where)
+
+
+def _checked(frequency, loop):
+    frequency = np.asarray(frequency, float)
+    loop = np.asarray(loop, complex)
+    if frequency.shape != loop.shape or frequency.size < 4:
+        raise ValueError("frequency and loop gain must be equal vectors of at least 4 points")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise ValueError("loop gain must be finite and nonzero")
+    return frequency, loop

@@ -18,6 +18,9 @@ def run_cutoff(folder, arguments):
     response = cutoff.measure(frequency, magnitude)
     print(f"gain_db = {response.gain_db:.4f}")
     print(f"peak_db = {response.peak_db:.4f}")
+    fitted = cutoff.fit_second_order(frequency, magnitude)
+    print(f"q = {fitted.q:.4f}")
+    print(f"f0_khz = {fitted.f0_hz / 1e3:.3f}")
 
     # A -3 dB point only means a 250 kHz Butterworth when the passband is flat, so a
     # peaked or wrong-gain response leaves the cutoff row without a figure.
@@ -69,11 +72,41 @@ def run_noise(folder, arguments):
         print(f"vn_{group}_uv = {value * 1e6:.3f}")
 
 
-# printed where a loop never meets the negative real axis below its crossover
+# printed where a loop never meets the negative real axis on the side looked at
 UNBOUNDED_MARGIN_DB = 200.0
 
 
+def print_margins(names, frequency, gain):
+    """Phase margin, crossover and gain margin of one loop; returns its count of 0 dB crossings.
+
+    names gives the printed names of the three figures, in that order.
+    """
+    phase_name, crossover_name, gain_name = names
+    found = loop.margins(frequency, gain)
+    print(f"{phase_name} = {found.phase_margin_deg:.2f}")
+    print(f"{crossover_name} = {found.crossover_hz / 1e6:.4f}")
+    if found.gain_margin_db is None:
+        print(f"{gain_name}: the loop phase never reaches -180 deg above the crossover within the sweep; "
+              f"printed as {UNBOUNDED_MARGIN_DB:.0f} dB")
+        print(f"{gain_name} = {UNBOUNDED_MARGIN_DB:.1f}")
+    else:
+        print(f"{gain_name} = {found.gain_margin_db:.2f}")
+        print(f"{gain_name.replace('_db', '')}_at_mhz = {found.gain_margin_hz / 1e6:.4f}")
+    if found.crossings > 1:
+        print(f"{phase_name}: the loop gain passes 0 dB {found.crossings} times; read at the last fall")
+    return found.crossings
+
+
 def run_stability(folder, arguments):
+    # Every loop must cross 0 dB once, so the count of loops that cross more
+    # often is a figure with a row of zero.
+    multiple = 0
+    for kind in ("dm", "cm"):
+        for index in (1, 2):
+            frequency, (real, imaginary) = wrdata.read(folder / f"{kind}loop{index}.dat", 2)
+            names = (f"pm_{kind}{index}_deg", f"ugf_{kind}{index}_mhz", f"gm_{kind}{index}_db")
+            multiple += print_margins(names, frequency, real + 1j * imaginary) > 1
+
     for index in (1, 2):
         frequency, (real, imaginary) = wrdata.read(folder / f"cmloop{index}.dat", 2)
         margin = loop.downward_margin(frequency, real + 1j * imaginary)
@@ -84,6 +117,16 @@ def run_stability(folder, arguments):
             continue
         print(f"gm_down_cm{index}_db = {margin.gain_db:.2f}")
         print(f"f_down_cm{index}_khz = {margin.frequency_hz / 1e3:.3f}")
+    print(f"multiple_crossings = {multiple}")
+
+
+def run_opamp(folder, arguments):
+    multiple = 0
+    for names, stem in ((("pm_deg", "gbw_mhz", "gm_db"), "opamp_dmloop"),
+                        (("pm_cm_deg", "ugf_cm_mhz", "gm_cm_db"), "opamp_cmloop")):
+        frequency, (real, imaginary) = wrdata.read(folder / f"{stem}.dat", 2)
+        multiple += print_margins(names, frequency, real + 1j * imaginary) > 1
+    print(f"multiple_crossings = {multiple}")
 
 
 def run_icmr(folder, arguments):
@@ -96,7 +139,7 @@ def run_icmr(folder, arguments):
 
 
 MEASURES = {"cutoff": run_cutoff, "thd": run_thd, "thd_sweep": run_thd_sweep, "function": run_function,
-            "noise": run_noise, "stability": run_stability, "icmr": run_icmr}
+            "noise": run_noise, "stability": run_stability, "opamp": run_opamp, "icmr": run_icmr}
 
 
 def main(argv=None):

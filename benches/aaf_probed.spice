@@ -6,7 +6,7 @@
 .subckt aaf_probed inp inn outp outn ibias trim0 trim1 trim2 vdd vss
 
 * bias and resistor network
-xbias   ibias ib1 ib2 vdd vss                                bias
+xbias   ibias ib1 ib2 trim0 trim1 trim2 vdd vss              bias
 xnet    inp inn vcm s1p s1n v1p v1n s2p s2n outp outn vss    aafnet
 
 * integrator 1
@@ -20,8 +20,10 @@ xc2p    s2p outp trim0 trim1 trim2 vdd vss                   trimcap
 xc2n    s2n outn trim0 trim1 trim2 vdd vss                   trimcap
 
 * estimated wire loads between blocks
-* Summing nodes are kept short beside their op-amp; outputs run to the
-* capacitor banks and, for integrator 2, to the pins.
+* The four leaf blocks are drawn and extracted, the wires between them are
+* not, so these loads stay estimates. Summing nodes are kept short beside
+* their op-amp, and outputs run to the capacitor banks and, for integrator 2,
+* to the pins.
 xw1     s1p  vss  cparasitic c=10f
 xw2     s1n  vss  cparasitic c=10f
 xw3     s2p  vss  cparasitic c=10f

@@ -24,6 +24,8 @@ from aafmeas import cutoff, fit, wrdata  # noqa: E402
 
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "aaf.osdi"
+# the op-amp deck's line after the last figure that the model takes
+OPAMP_END = "* model bench: its figures end here"
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 SEARCH_MISS = re.compile(r"^\s*error: measure\s+fc_search\b", re.IGNORECASE)
@@ -72,6 +74,14 @@ def spiceinit():
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi '{path}'" for path in models + [OSDI]]
     return "\n".join(lines) + "\n"
+
+
+def opamp_head(text):
+    """The op-amp deck up to its marker, closed, since the model needs no loop gain or start-up."""
+    head, found, _ = text.partition(OPAMP_END)
+    if not found:
+        raise BenchError(f"the op-amp deck has no line '{OPAMP_END}'")
+    return head + ".endc\n\n.end\n"
 
 
 def simulate(name, text, folder, printed=True):
@@ -126,7 +136,7 @@ def main(argv=None):
     rsrc = float(environment("SIGNOFF_RSRC"))
 
     # block benches at the corner
-    opamp, opamp_run = simulate("opamp", compose(BENCHES / "opamp.sp", header, netlist), folder)
+    opamp, opamp_run = simulate("opamp", opamp_head(compose(BENCHES / "opamp.sp", header, netlist)), folder)
     trimcap, _ = simulate("trimcap", compose(BENCHES / "trimcap.sp", header, netlist), folder)
     network, _ = simulate("resistors", compose(BENCHES / "resistors.sp", header, netlist), folder)
 

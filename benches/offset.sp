@@ -9,13 +9,16 @@ vinp    srcp   0      dc {vicm}
 vinn    srcn   0      dc {vicm}
 
 .control
-.include trim.inc
+* Untrimmed, at code 3, the trim pins' default. No DC current flows in the
+* capacitors, so the code moves the offset by less than 1 uV (0.5 uV between
+* codes 0 and 3 at fast_cold), and the search is left out.
 
-tran 20n 20u
+* The run starts from the operating point, so 10 us shows that it holds.
+tran 50n 10u
 .include guard.inc
 
 let vdiff = v(outp) - v(outn)
-meas tran vos_v avg vdiff from=15u to=20u
+meas tran vos_v avg vdiff from=7.5u to=10u
 let vos_mv = 1e3 * vos_v
 echo "vos_mv = $&vos_mv"
 .endc

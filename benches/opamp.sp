@@ -26,7 +26,7 @@ ibs      vddx   bref   dc {ibias}
 vgnd     vgnd   0      dc {vicm}
 vcmb     vcmb   0      dc {vicm}
 
-xbias    bref ib1 ib2 vddx 0                          bias
+xbias    bref ib1 ib2 trim0 trim1 trim2 vddx 0        bias
 
 * ------------------------------------------------------------------------------
 * Op-amp A in the first integrator
@@ -152,6 +152,8 @@ echo "lg20k_db = $&lg20k"
 echo "gbw_open_mhz = $&gbwopen"
 alter vns acmag = 0
 
+* model bench: its figures end here
+
 * ------------------------------------------------------------------------------
 * Differential loop gain by Tian's method
 * ------------------------------------------------------------------------------
@@ -172,16 +174,11 @@ let vdm = (v(lap) - v(lan)) / 2
 let idm = (i(vtp) - i(vtn)) / 2
 let tdm = -1 / (1 - 1 / (2 * ({$dmplot}.idm * vdm - {$dmplot}.vdm * idm) + {$dmplot}.vdm + idm))
 let tdmdb = db(tdm)
-let tdmph = 180 / pi * cph(tdm)
-let tdmph = tdmph - 360 * floor((tdmph[0] + 180) / 360)
-meas ac fdm when tdmdb=0 fall=last
-meas ac phdm find tdmph at=fdm
 meas ac t20k find tdmdb at=20e3
-let gbw = fdm / 1e6
-let pmdm = 180 + phdm
-echo "gbw_mhz = $&gbw"
-echo "pm_deg = $&pmdm"
 echo "lg20k_int1_db = $&t20k"
+let dm_re = real(tdm)
+let dm_im = imag(tdm)
+wrdata opamp_dmloop.dat dm_re dm_im
 
 * ------------------------------------------------------------------------------
 * Common-mode loop gain by Tian's method
@@ -200,16 +197,11 @@ let vcmv = v(cmai)
 let icmv = i(vtc)
 let tcm = -1 / (1 - 1 / (2 * ({$cmplot}.icmv * vcmv - {$cmplot}.vcmv * icmv) + {$cmplot}.vcmv + icmv))
 let tcmdb = db(tcm)
-let tcmph = 180 / pi * cph(tcm)
-let tcmph = tcmph - 360 * floor((tcmph[0] + 180) / 360)
-meas ac fcm when tcmdb=0 fall=last
-meas ac phcm find tcmph at=fcm
 meas ac tcm0 find tcmdb at=10
-let ugfcm = fcm / 1e6
-let pmcm = 180 + phcm
-echo "ugf_cm_mhz = $&ugfcm"
-echo "pm_cm_deg = $&pmcm"
 echo "lg_cm_dc_db = $&tcm0"
+let cm_re = real(tcm)
+let cm_im = imag(tcm)
+wrdata opamp_cmloop.dat cm_re cm_im
 alter itc acmag = 0
 
 * ------------------------------------------------------------------------------
@@ -222,7 +214,7 @@ alter vgnd dc = 0
 alter @vdda[pwl] = [ 0 0 10u $supply ]
 alter @vddb[pwl] = [ 0 0 10u $supply ]
 alter @vddx[pwl] = [ 0 0 10u $supply ]
-tran 20n 60u uic
+tran 20n 40u uic
 let cmerr = abs((v(bop) + v(bon)) / 2 - v(vcmb))
 let last = length(time) - 1
 meas tran tcross when cmerr=5m cross=last

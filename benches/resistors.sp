@@ -52,6 +52,9 @@ let rdamp = 10m / i(vs1n) / 2e3 + 10m / $rdamp_p / 2e3
 let r2 = 10m / i(vs2p) / 2e3 + 10m / $r2_p / 2e3
 echo "rdamp_kohm = $&rdamp"
 echo "r2_kohm = $&r2"
+
+set r2_n = "$&i(vs2p)"
+set rdamp_n = "$&i(vs1n)"
 alter vv1n dc = $base
 
 * output feedback, straight
@@ -63,6 +66,18 @@ alter voutn dc = $level
 op
 let rfb = 10m / i(vs1n) / 2e3 + 10m / $rfb_p / 2e3
 echo "rfb_kohm = $&rfb"
+
+* Ratios to the feedback resistor on each side, as currents at one step: R2 is
+* two whole units (design ratio 2), the damping resistor 48.1 kohm (design
+* ratio 0.962). The worse side is printed.
+let r2_error_p = abs($rfb_p / $r2_p / 2 - 1) * 100
+let r2_error_n = abs(i(vs1n) / $r2_n / 2 - 1) * 100
+let r2_ratio_error = (r2_error_p + r2_error_n) / 2 + abs(r2_error_p - r2_error_n) / 2
+echo "r2_ratio_error_pct = $&r2_ratio_error"
+let rdamp_error_p = abs($rfb_p / $rdamp_p / 0.962 - 1) * 100
+let rdamp_error_n = abs(i(vs1n) / $rdamp_n / 0.962 - 1) * 100
+let rdamp_ratio_error = (rdamp_error_p + rdamp_error_n) / 2 + abs(rdamp_error_p - rdamp_error_n) / 2
+echo "rdamp_ratio_error_pct = $&rdamp_ratio_error"
 .endc
 
 .end

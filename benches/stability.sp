@@ -20,8 +20,8 @@ op
 * the op-amp side is vx and the network side vx + 1. At 1 kHz the loop phase
 * already sits near -180 deg (two integrators in the differential loops, an
 * inner positive loop through the network in the common-mode ones), so the
-* unwrapped phase can start on either side and the margin is wrapped into
-* (-180, 180].
+* unwrapped phase can start on either side. The loop gains go to data files,
+* and aafmeas.post reads every margin from them by one rule.
 foreach index 1 2
   if $index = 1
     set amp_p = xdut.v1p_amp
@@ -53,15 +53,9 @@ foreach index 1 2
 
   let loop_v = {$voltage_run}.loop_v
   let loop = (loop_v * loop_i - 1) / (loop_v + loop_i + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac ugf_dm{$index} when loop_db = 0 fall = 1
-  meas ac phase_dm{$index} find loop_deg at = ugf_dm{$index}
-  let pm = 180 + phase_dm{$index}
-  let pm = pm - 360 * floor((pm + 180) / 360)
-  let ugf = 1e-6 * ugf_dm{$index}
-  echo "pm_dm{$index}_deg = $&pm"
-  echo "ugf_dm{$index}_mhz = $&ugf"
+  let dm_re = real(loop)
+  let dm_im = imag(loop)
+  wrdata dmloop{$index}.dat dm_re dm_im
 
   * common-mode loop, from the sensed common mode into the CMFB input
   alter v.xdut.vcm{$index} acmag = 1
@@ -79,18 +73,9 @@ foreach index 1 2
 
   let loop_v = {$voltage_run}.loop_v
   let loop = (loop_v * loop_i - 1) / (loop_v + loop_i + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
   let cm_re = real(loop)
   let cm_im = imag(loop)
   wrdata cmloop{$index}.dat cm_re cm_im
-  meas ac ugf_cm{$index} when loop_db = 0 fall = 1
-  meas ac phase_cm{$index} find loop_deg at = ugf_cm{$index}
-  let pm = 180 + phase_cm{$index}
-  let pm = pm - 360 * floor((pm + 180) / 360)
-  let ugf = 1e-6 * ugf_cm{$index}
-  echo "pm_cm{$index}_deg = $&pm"
-  echo "ugf_cm{$index}_mhz = $&ugf"
 end
 .endc
 

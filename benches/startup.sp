@@ -17,16 +17,18 @@ set settle_worst = 0
 * 10 us supply ramp from 0 V
 alter @vsup[pwl] = [ 0 0 10u $vcorner ]
 
-* input present during the ramp, then held at 0 V and stepped at 30 us
+* Input present during the ramp, then held at 0 V and stepped at 15 us.
+* Each run ends 30 us after its event, so a start that took longer than that
+* leaves the output off at the end and the bench prints no figure.
 foreach late 0 1
   if $late
-    alter @vinp[pwl] = [ 0 0 30u 0 30.1u $vinput ]
-    alter @vinn[pwl] = [ 0 0 30u 0 30.1u $vinput ]
-    set settle_from = 30.1e-6
-    tran 20n 100u uic
+    alter @vinp[pwl] = [ 0 0 15u 0 15.1u $vinput ]
+    alter @vinn[pwl] = [ 0 0 15u 0 15.1u $vinput ]
+    set settle_from = 15.1e-6
+    tran 20n 45.1u uic
   else
     set settle_from = 10e-6
-    tran 20n 70u uic
+    tran 20n 40u uic
   end
   .include guard.inc
 

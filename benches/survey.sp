@@ -2,7 +2,7 @@ survey: operating point of every MOS device after trim
 * ==============================================================================
 * survey.sp                  Operating point of every MOS device
 * ==============================================================================
-* The device lists come from benches/survey.py, which writes them from the
+* The device lists come from records/survey.py, which writes them from the
 * netlists into build/survey before each run.
 
 .include fixture.inc

@@ -29,7 +29,8 @@ alter vinn acphase = 180
 * the centre code, jumps to the code that this predicts and steps from there
 * towards 250 kHz until the -3 dB point has crossed it. That takes two or three
 * codes instead of eight. A code without a cutoff turns the search into a scan
-* of every code.
+* of every code. Twenty points a decade from 30 kHz, where a Butterworth
+* response is 0.001 dB down, are enough to pick the nearest code.
 set bestcode = -1
 set besterror = 1e9
 set code = 3
@@ -43,7 +44,7 @@ while $code ge 0
   alter vtrim0 dc = $&level0
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
-  ac dec 40 10k 2meg
+  ac dec 20 30k 1meg
 
   let hdb = db(v(outp) - v(outn))
   let hrel = hdb - hdb[0]

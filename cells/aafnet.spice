@@ -15,13 +15,19 @@
 * ------------------------------------------------------------------------------
 
 * input, crossed
-* 49 kohm, because the 1 kohm source completes R1
+* 49 kohm, because the 1 kohm source completes R1. These are the unit's
+* serpentine (same width, bends and heads) with legs 1.29 um shorter.
 xrin1   inp   s1n   vss  rppd  w=2u  l=61.195u  b=5
 xrin2   inn   s1p   vss  rppd  w=2u  l=61.195u  b=5
 
 * damping, straight
-xrdp1   v1p   s1p   vss  rppd  w=2u  l=62.485u  b=5
-xrdp2   v1n   s1n   vss  rppd  w=2u  l=62.485u  b=5
+* 48.1 kohm, 3.8 % under 50 kohm, which sets Q = Rd / sqrt(Rfb R2) to 0.680
+* with ideal op-amps. The op-amps' finite gain-bandwidth and excess phase and
+* the summing-node parasitics raise the drawn filter's Q by 3.5 to 5 % over
+* the corners, to 0.7071 at their middle. The unit's serpentine with legs
+* 2.45 um shorter.
+xrdp1   v1p   s1p   vss  rppd  w=2u  l=60.035u  b=5
+xrdp2   v1n   s1n   vss  rppd  w=2u  l=60.035u  b=5
 
 * output feedback, straight
 xrfb1   outp  s1p   vss  rppd  w=2u  l=62.485u  b=5
@@ -63,17 +69,5 @@ xrcn7   cmn6  cmn7  vss  rppd  w=2u  l=62.485u  b=5
 xrcn8   cmn7  cmn8  vss  rppd  w=2u  l=62.485u  b=5
 xrcn9   cmn8  cmn9  vss  rppd  w=2u  l=62.485u  b=5
 xrcn10  cmn9  vcm   vss  rppd  w=2u  l=62.485u  b=5
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* input pins to the input resistors and the sense strings
-xwin1   inp   vss  cparasitic  c=40f
-xwin2   inn   vss  cparasitic  c=40f
-
-* output return from integrator 2 to the feedback resistors at integrator 1
-xwfb1   outp  vss  cparasitic  c=40f
-xwfb2   outn  vss  cparasitic  c=40f
 
 .ends aafnet

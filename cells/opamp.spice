@@ -113,8 +113,8 @@ xmbn7    casn  nbias vss   vss  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps
 * pushed the crossover out to 50 MHz. The larger Miller capacitor buys back
 * the margin that op-amp 2 loses with 2 pF on its outputs.
 * The bottom plate sits on the output, the low-impedance side.
-xrzp     o1p   zp    vss        rppd w=1u l=16u                                          $ 4.2 kohm
-xrzn     o1n   zn    vss        rppd w=1u l=16u
+xrzp     o1p   zp    vss        rppd w=1u l=13u                                          $ 3.45 kohm
+xrzn     o1n   zn    vss        rppd w=1u l=13u
 xccp     zp    voutp            cap_cmim w=39u l=39u                                     $ 2.3 pF, loop crossover 11 to 25 MHz
 xccn     zn    voutn            cap_cmim w=39u l=39u
 

@@ -106,19 +106,4 @@ xtp2c   x2    on2    b     vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  
 xtn2d   x2    off2   b     vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  pd=1.68u   as=0.17p   ps=1.68u
 xtp2d   x2    on2    b     vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  pd=1.68u   as=0.17p   ps=1.68u
 
-* ------------------------------------------------------------------------------
-* Estimated parasitics
-* ------------------------------------------------------------------------------
-
-* The cap_cmim model leaves plate parasitics to extraction. The bottom plates
-* and their strap over the substrate are taken as 3 % of Cu (16 fF a unit),
-* all on b, where the op-amp output drives them.
-xpb     b     vss    cparasitic  c=336f
-
-* array strap on a, switch to top plate straps
-xpa     a     vss    cparasitic  c=20f
-xpx0    x0    vss    cparasitic  c=2f
-xpx1    x1    vss    cparasitic  c=4f
-xpx2    x2    vss    cparasitic  c=8f
-
 .ends trimcap

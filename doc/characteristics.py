@@ -6,7 +6,7 @@
 
     python3 doc/characteristics.py RUN_NAME [BUILD_FOLDER]
 
-BUILD_FOLDER holds signoff/aaf and signoff/opamp of that run (default: build). The tables
+BUILD_FOLDER holds signoff/NAME of every configuration of that run (default: build). The tables
 replace the lines between their marker comments in the datasheet, and the second table gives the
 model parameters that the model bench printed at each corner.
 """
@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 MARKERS = {"characteristics": "characteristics", "model": "model parameters"}
 CORNERS = ["typ", "slow_cold", "fast_hot", "fast_cold"]
+CONFIGS = ["aaf", "opamp", "bias", "trimcap", "aafnet"]
 
 LABELS = {
     "cutoff": "Cutoff after trim",
@@ -58,6 +59,23 @@ LABELS = {
     "noise_resistors": "Output noise of the resistors",
     "noise_op1": "Output noise of op-amp 1",
     "noise_op2": "Output noise of op-amp 2",
+    "gm_dm1": "Gain margin, op-amp 1 loop",
+    "gm_dm2": "Gain margin, op-amp 2 loop",
+    "gm_cm1": "Gain margin, CM loop 1",
+    "gm_cm2": "Gain margin, CM loop 2",
+    "single_crossing": "Loops that cross 0 dB more than once",
+    "single_crossing_opamp": "Op-amp bench loops that cross 0 dB more than once",
+    "butterworth_q": "Q fitted from 1 kHz to 1 MHz",
+    "trimopen_cutoff": "Cutoff with the trim pins open",
+    "trimopen_peaking": "Peaking with the trim pins open",
+    "trimopen_current": "Supply current added by open trim pins",
+    "trim_pull": "Trim pin pull against a driven pin",
+    "opamp_offset_alone_sigma": "Op-amp input offset sigma, ideal resistors, 30 samples",
+    "opamp_gm": "Op-amp gain margin in integrator 1",
+    "ib_error": "Bias output current error",
+    "step_error": "Trim step error against the mean step",
+    "r2_ratio": "R2 over the feedback resistor, ratio error",
+    "damping_ratio": "Damping over the feedback resistor, ratio error",
     "tie_distance": "N+ to substrate tie, farthest point",
     "wide_spacing": "Gaps under the wide-metal spacing rules",
 }
@@ -137,19 +155,19 @@ def source(row, config):
         return "model against extracted"
     if bench == "model":
         return "model"
-    if config == "opamp":
-        return "layout" if bench == "rules" else "extracted"
-    return "extracted op-amp"
+    return "layout" if bench == "rules" else "extracted"
 
 
 def table(run, build):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 14 10 10 10 10 16", "",
              "   * - Parameter", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
-    for config in ("aaf", "opamp"):
+    for config in CONFIGS:
         measured = values(build / "signoff" / config / "spec" / "values.csv")
         for row in rows(ROOT / "signoff" / f"{config}.toml"):
             name = row["name"]
             label = LABELS.get(name, name) + (" (stretch)" if row.get("stretch") else "")
+            if config != "aaf":
+                label = f"{config}: {label}"
             lines += [f"   * - {label}", f"     - {limit(row)}"]
             for corner in CORNERS:
                 numbers = measured.get(name, {}).get(corner)

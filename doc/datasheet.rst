@@ -103,7 +103,8 @@ The pins of the top cell are listed below.
      - 5 uA sunk by the block from a source at vdd
    * - trim2, trim1, trim0
      - input
-     - static cutoff code, CMOS levels, trim2 the MSB, code 3 the centre
+     - static cutoff code, CMOS levels, trim2 the MSB. Each pin has a weak pull (34 to 38 nA
+       against a driven pin) to code 3, the centre code, so that an open pin has a defined level
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
@@ -640,10 +641,6 @@ the response over codes from the typ model parameters of the same run.
    Two-tone transient at typ, 0.2 V differential at 20 kHz and at 1 MHz, extracted op-amp, run
    ``ci-e65ce7f``.
 
-.. figure:: figures/opamp_layout.png
-
-   The op-amp layout, drawn by ``make layout-png`` from ``build/gds/opamp.gds``.
-
 7. Error budgets
 ================
 
@@ -769,7 +766,11 @@ C(code) = Cu (14 + code) runs from 7.41 to 11.12 pF at typ. A switched unit is c
 of 44 um on the op-amp input side with an NMOS of 4 um in parallel, which holds the switch at
 1.32 V, and a small transmission gate ties the free plate of an open unit to the op-amp output. The
 trim search in ``benches/trim.inc`` keeps the code whose -3 dB point at 27 C and 1.2 V lies nearest
-to 250 kHz. The trim table record gives the model's cutoff at every code, corner and temperature
+to 250 kHz. At the passive corners the search uses the end codes: code 7 where rppd and cap_cmim
+are both low (bcs, slow_cold) and code 0 where both are high (wcs, fast_hot and fast_cold). No code
+is left beyond them, so a process spread past the kit's bcs and wcs corners cannot be trimmed back
+into the cutoff row. The trim pins default to code 3 when left open (section 2). The trim table
+record gives the model's cutoff at every code, corner and temperature
 against the transistors at the searched code. The residual there stays within +1.83 % and -1.11 %
 of 250 kHz, and the model lies 0.60 to 1.06 % below the transistors.
 
@@ -780,30 +781,123 @@ of 250 kHz, and the model lies 0.60 to 1.06 % below the transistors.
 9. Layout
 =========
 
-The op-amp with its CMFB is drawn by ``layout/opamp.py`` (gdstk, hand-written coordinates) on the
-kit's PCells (``layout/devices.py``), 183.5 um by 74.4 um. The input pair is a common-centroid array
-of unit fingers with dummies at both ends of every row; tail, mirror and CMFB units stand in rows
-with dummies; the two Miller capacitors and the two CM-sense resistors are drawn symmetric. Every
-port is labelled on metal in the top cell. The bias block, the trim capacitors and the resistor
-network are not drawn. In run ``ci-e65ce7f`` the layout passed DRC with no error and LVS with a
-match, and its capacitance-only extraction is the op-amp of every filter bench.
+The four leaf blocks are drawn by one short gdstk script each (``layout/opamp.py``,
+``layout/bias.py``, ``layout/trimcap.py``, ``layout/aafnet.py``), placed and wired by hand-written
+coordinates on the kit's PCells (``layout/devices.py``). The drawing steps that they share (boxes,
+wires, vias, ties, labels, rows with dummies) are in ``layout/draw.py``. Every port is labelled on
+metal in each block's top cell. The blocks and their sizes are listed below. The filter's top level
+(the wires between the blocks) is not drawn, and the benches keep estimated loads for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 54
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Matching
+   * - opamp
+     - 183.5 x 74.4
+     - 13,654
+     - input pair as a common-centroid array of unit fingers with dummies at both ends of every
+       row; tail, mirror and CMFB units in rows with dummies; Miller capacitors and CM-sense
+       resistors drawn symmetric
+   * - bias
+     - 46.8 x 41.2
+     - 1,931
+     - NMOS and PMOS mirror and cascode units in rows with dummies, the reference unit between its
+       copies; the cascode bias resistor and the trim pulls beside the rows
+   * - trimcap
+     - 220.3 x 79.0
+     - 17,403
+     - three rows of seven equal MIM units, the 1, 2 and 4 Cu groups in the middle row about the
+       centre column (4 Cu at both ends, 2 Cu beside the centre, 1 Cu at the centre) between rows
+       of fixed units, narrow dummy plates around the array; each switch in the gap beside its
+       unit, and each group's join track as long as its weight
+   * - aafnet
+     - 255.4 x 144.6
+     - 36,915
+     - every resistor built from the one rppd serpentine (the 49 kohm input and 48.1 kohm damping
+       resistors with shorter legs), p and n halves side by side in two rows with dummies at
+       both ends, and the p and n units of the CM-sense strings taking turns
+
+The areas are those that the block configurations printed (``signoff/bias.toml``,
+``signoff/trimcap.toml``, ``signoff/aafnet.toml``, ``signoff/opamp.toml``) in run RUN_NAME. In
+that run every block passed DRC with no error, LVS with a match and its own layout rules, and its
+capacitance-only extraction is the block in every filter bench. LVS does not compare resistor
+bodies, so the network's values are shown by the resistors bench on the extracted network (rows
+r2_ratio and damping_ratio, at most 0.5 % off their design ratios).
+
+.. figure:: figures/opamp_layout.png
+
+   The op-amp, drawn by ``make layout-png`` from ``build/gds/opamp.gds``.
+
+.. figure:: figures/bias_layout.png
+
+   The bias block, from ``build/gds/bias.gds``.
+
+.. figure:: figures/trimcap_layout.png
+
+   One trim capacitor, from ``build/gds/trimcap.gds``.
+
+.. figure:: figures/aafnet_layout.png
+
+   The resistor network, from ``build/gds/aafnet.gds``.
 
 10. Operating-point survey
 ==========================
 
-Run ``survey-9cd10f9`` printed the saturation margin (VDS less VDsat) of every MOS device at every
-corner, on the schematic. Every op-amp device keeps at least 40.6 mV (the bias sinks xmbp and xmbn
-at slow_cold). The bias block's self-biased cascode does not: xmnic sits 84.8 mV below VDsat at
-fast_hot, xmni 7.3 mV below, and xmpt, xmp1, xmp2 and xmnt keep only 8 to 16 mV. The survey shows
-5.0 uA through xmni and xmnic at every corner and no row moves with it. Two reworks were
-simulated and not kept (design failure notes, 1.16), and the item stays open in
-``signoff/pending``.
+Run SURVEY_RUN printed the saturation margin (VDS less VDsat) of every MOS device at every corner,
+on the schematic. Every judged device is saturated at every corner. The devices that keep less than
+50 mV at some corner are listed below, and no row moves with them. The trim switches and ties, the
+trim drivers, the op-amp's start-up devices and the trim pin pulls work at a rail or in triode and
+are not judged.
 
-11. Records
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Worst corner
+     - Margin (mV)
+   * - bias: xmpt, xmp1, xmp2 (PMOS mirror units)
+     - slow_cold
+     - 19.5
+   * - bias: xmptc (PMOS cascode of the turnaround)
+     - fast_hot
+     - 29.9
+   * - both op-amps: xmbp1 to xmbp7, xmbn1 to xmbn7 (bias sinks)
+     - slow_cold
+     - 39.8
+
+11. Usage notes
+===============
+
+The cases below lie outside the specification's use and are not rows. Their figures come from run
+``usage-notes-1e1c2e8-dirty`` (``make usage-notes``, the four leaf blocks extracted, every corner),
+and the usage notes record gives every corner and the method.
+
+- **Trim code changed while running.** The code is meant to be set once, but it may be changed
+  with the filter running. Every step throws the differential output off and settles within
+  7 us. The largest glitch is 147 mV, for a step from code 0 to code 7, which settles to within
+  1 mV of a filter held at the final code in 6.8 us (fast_hot). A step of one code at the centre
+  (3 to 4) throws up to 99 mV and settles in 5.6 us.
+- **Output shorted to a rail.** The outputs have no current limit. With outp shorted to ground
+  through 1 ohm the supply current rises to 3.95 mA at slow_cold and 8.29 mA at fast_cold. Shorted
+  to vdd, the output stage sources only 47 uA into it, and the supply current stays near its idle
+  value. After a 20 us short the outputs are back within 1 % of their levels in 4.9 us at worst.
+- **ibias open.** With no bias current the filter draws 6.6 to 10.7 uA, its output common mode
+  drifts 150 to 300 mV above the input's, and a 20 kHz tone loses 2.4 to 15.8 dB. The filter does
+  not pass signal, and its outputs take milliseconds to settle.
+- **ibias tied to vdd.** The filter still passes signal at the right common mode, but the bias
+  block and both op-amps run far above their design current, and the supply current rises to
+  0.80 to 1.29 mA.
+
+12. Records
 ===========
 
 The review findings with their coverage are in the design review record, the design failures met
 and their fixes in the design failure notes, the block benches at the crossings in the crossings
 record, and the long records in the trim table, the model spectra, the model offset and the THD
 sweep records (``doc/design_review.rst``, ``doc/failures.rst``, ``doc/crossings.md``,
-``doc/trim_table.md``, ``doc/model_spectra.md``, ``doc/model_offset.md``, ``doc/thd_sweep.md``).
+``doc/trim_table.md``, ``doc/model_spectra.md``, ``doc/model_offset.md``, ``doc/thd_sweep.md``,
+``doc/usage_notes.md``).

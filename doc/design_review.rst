@@ -124,8 +124,9 @@ The table gives the failing case, its severity, the fix and the test or run that
      - Row opamp_pm at fast_cold.
    * - L5
      - Each common-mode loop closes around an inner positive loop through the network and the pair
-       tails, so it is conditionally stable. At slow_cold an input common mode above about 0.83 V
-       latches the outputs to the rail.
+       tails, so it is conditionally stable. At slow_cold the outputs latch to the rail once the
+       input common mode passes the top of the range. The range run ``icmr-9cd10f9`` puts that top
+       at 0.925 V, where the first reading of the transient put it at about 0.83 V.
      - low
      - The downward gain margin of each common-mode loop is measured and held to 20 dB. The input
        common-mode range is stated in the datasheet. A first stage with a low common-mode gain
@@ -151,6 +152,80 @@ The table gives the failing case, its severity, the fix and the test or run that
        the diode's to add up to one VGS, which at fast_hot is less than their two VDsat. The CMFB
        pair is 16/0.5 um instead of 32/0.5 um, which lowers its tail, and the first-stage loads
        are 8/2 um so that the common-mode error stays near 2 mV (design failure notes 1.12, 1.13).
-       The bias block's own cascode is not reworked yet and stays open in ``signoff/pending``.
+       The bias block's own cascode was reworked later with a separate bias branch (T7).
      - ``make survey`` at every corner (saturation margin of every device), and the crossing
        ff, 85 C, 1.08 V of ``make crossings``.
+
+2. Review of the drawn op-amp
+=============================
+
+A third reading took the drawn op-amp, the model, the stability bench, the faults and the datasheet,
+with runs at points that the sign-off does not visit: the crossings of the ranges, a switched
+sampling load, slow supply ramps, a trim code stepped while running, unequal source resistors,
+shorted outputs, a missing bias and a floating trim pin. Its findings T1 to T7 are below, in the
+same form as above. The figures under "Covered by" are those of run RUN_NAME, with all four leaf
+blocks drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - On a new machine pytest stopped at collection, since four project files import matplotlib
+       and ``requirements.txt`` did not name it.
+     - high
+     - Every package that a project file imports is named in ``requirements.txt``.
+     - ``.ci/run`` on a clean clone in a fresh virtual environment with an empty HOME.
+   * - T2
+     - A trim pin left open floats to its driver's threshold. At typ trim2 open gave code 7 in
+       effect, a cutoff of 204 kHz and 35 uA more supply current.
+     - high
+     - Weak pulls in the bias block hold the pins at code 3 (trim1 and trim0 high, trim2 low), the
+       centre code, which keeps the typical filter in the cutoff row. Each pull is a long starved
+       copy of a mirror unit and draws 34 to 38 nA against a driven pin.
+     - Bench ``benches/trimopen.sp``, read at the end of a transient from 0 V. Own rows
+       trimopen_cutoff (typ), trimopen_peaking, trimopen_current and trim_pull at every corner.
+   * - T3
+     - No row held a gain margin. Op-amp 1's loop kept 8.8 dB at fast_cold, and extra output or
+       nulling-node capacitance costs gain margin before phase margin.
+     - medium
+     - Gain margins of all four loops in the stability bench. The nulling resistor is 3.45 kohm
+       instead of 4.2 kohm (design failure notes, 1.18), and the op-amp is redrawn.
+     - Own rows gm_dm1, gm_dm2, gm_cm1 and gm_cm2 (at least 10 dB, sampling capacitor on and
+       open) and opamp_gm in ``signoff/opamp.toml``.
+   * - T4
+     - The two loop benches read the crossover at different 0 dB crossings.
+     - low
+     - One rule in ``aafmeas/loop.py``, the last 0 dB fall, and a count of loops that cross more
+       than once.
+     - Own rows single_crossing and single_crossing_opamp (none allowed), and the loop tests in
+       ``tests/test_loop.py``.
+   * - T5
+     - The response was not quite maximally flat. A fit gave Q = 0.735 at typ, which the
+       peaking row cannot see.
+     - medium
+     - A second-order fit in the cutoff bench's post-processing. The damping resistor is 48.1 kohm
+       instead of 50 kohm to allow for what raises Q (design failure notes, 1.19).
+     - Own row butterworth_q (0.6930 to 0.7212) at every corner, and the fit's tests in
+       ``tests/test_cutoff.py``.
+   * - T6
+     - Behaviour outside the stated use was not written down.
+     - low
+     - The datasheet's usage notes give a trim code stepped while running, a shorted output and
+       a missing or misconnected bias, from the project's own runs.
+     - ``make usage-notes`` and its record ``doc/usage_notes.md``, outside CI.
+   * - T7
+     - Records out of date: the bias block's margins, the common-mode range of L5, the trim's end
+       codes, the op-amp offset figure and the supply current.
+     - low
+     - The bias block has a separate PMOS cascode bias branch and every device is saturated
+       (design failure notes, 1.21). L5 is restated with the range run. The datasheet states the
+       end codes. The offset is split into its op-amp and resistor shares (1.14). The supply
+       current target is given up in favour of the crossover (1.22).
+     - ``make survey``. Stretch rows opamp_offset_sigma and opamp_offset_alone_sigma. Stretch row
+       supply_current, listed in ``signoff/pending``.

@@ -158,9 +158,15 @@ The offset bench of finding L6 (``benches/opamp_offset.sp``) holds the op-amp in
 integrator's resistor network, so its figure is the op-amp's input offset together with the share
 of the 49 kohm, 50 kohm and damping resistors' mismatch referred to the op-amp input. On the
 extracted op-amp it gives 0.393 mV at typ over 30 samples (run ``ci-9cd10f9``) against the 0.38 mV
-budget, where the op-amp alone had given 0.32 to 0.34 mV. The two shares are not separated yet; the
-stretch row stays missed and is listed in ``signoff/pending``. The filter's offset row holds with
+budget, where the op-amp alone had given 0.32 to 0.34 mV. The filter's offset row holds with
 3.36 mV against 7.5 mV.
+
+The bench now also holds a second op-amp in a copy of the same network built from ideal resistors,
+which gives the op-amp's share alone. With all four blocks extracted (sign-off run of tree 1e1c2e8
+with the changes of notes 1.18 to 1.21) the op-amp in the drawn network reads 0.323 mV and the
+op-amp alone 0.309 mV, so the resistors add about 0.09 mV in power. The second op-amp draws its own
+mismatch samples, and the sigma of 30 samples spreads by about 13 %, so the split is an estimate.
+Both figures are under the 0.38 mV budget, and the stretch row is met.
 
 1.15 Supply current above its 225 uA target at fast_hot
 -------------------------------------------------------
@@ -207,3 +213,67 @@ three codes. It picked the same code with the same cutoff at all four corners.
 The same run failed the fault trim_bit2_on_trim1 as an error, not a catch. With bit 2 dead the
 least-squares fit returned its weight as -1.4e-27 F at fast_cold, which the model's parameter range
 refused. Weights of rounding size are now set to zero.
+
+1.18 Gain margin of op-amp 2 under 10 dB at fast_cold
+-----------------------------------------------------
+
+With gain-margin figures in the stability bench, the differential loops read 9.5 to 9.7 dB at
+fast_cold with the sampling capacitor open (extracted op-amp, schematic blocks, tree 1e1c2e8 with
+the new bench). The nulling resistor of 4.2 kohm sets the Miller zero low enough that the loop gain
+levels off above the crossover, so the loop is still near unity gain where its phase passes
+-180 deg at 80 to 90 MHz. A 3.2 kohm resistor (12 um) cleared the gain margin but left op-amp 2's
+phase margin at 59.6 deg at slow_cold. The 3.45 kohm resistor (13 um) is kept. The sign-off run of
+tree 1e1c2e8 with the four blocks drawn gives 11.29 dB for op-amp 1 and 10.94 dB for op-amp 2
+(fast_cold, sampling capacitor open), 18.7 dB or more for the common-mode loops, and 62.2 deg for
+op-amp 2's phase margin at slow_cold. The op-amp was redrawn, and ``signoff/opamp.toml`` passes with
+11.51 dB.
+
+1.19 Q of 0.735 against 0.7071
+-------------------------------
+
+A second-order fit of the response from 1 kHz to 1 MHz gave Q = 0.7349 at typ, 0.7277 at
+slow_cold, 0.7421 at fast_hot and 0.7328 at fast_cold at the searched codes (cutoff bench,
+extracted op-amp, tree 1e1c2e8 with the fit). The finite gain-bandwidth and excess phase of the
+op-amps and the capacitance at the summing nodes add phase lead to the loop of the two integrators,
+which raises Q over its ideal Rd / sqrt(Rfb R2). The damping resistor is now 48.1 kohm instead of
+50 kohm (the unit's serpentine with legs of 60.035 um), 3.8 % low, which centres the corners on
+0.7071. The sign-off run with the four blocks drawn gives 0.7004 to 0.7123.
+
+1.20 Resistor noise share above 52 uVrms
+-----------------------------------------
+
+The resistor share of the output noise reads 52.98 uVrms at typ against its 52 uVrms target, up
+from 51.9 uVrms in run ``ci-e65ce7f``. Two changes came together: the network is now extracted
+from its layout, and the damping resistor of note 1.19 is 3.8 % lower, which raises its noise
+current by about 1.9 %. The extracted netlist renumbers its devices, so the noise bench cannot split
+the share by resistor, and the two causes are not separated. The total of 64.1 uVrms holds the
+100 uVrms row. The stretch row is listed in ``signoff/pending``.
+
+1.21 Bias block cascode, third attempt
+--------------------------------------
+
+The bias block was reworked before it was drawn, with a separate bias branch for the PMOS cascodes.
+The input unit xmni is a plain diode, and a diode of the cascode's size on top of it (xmnic) sets
+the NMOS cascode gate at pin ibias, so the turnaround unit under its cascode sees the diode's VGS
+as its VDS and copies it without the DIBL error of note 1.16. A unit sink pulls its current through
+a 38 kohm drop and a diode of the PMOS cascode's size, which sets the PMOS cascode gate. The PMOS
+units are 8/2 um, narrow enough that their VSG exceeds the two VDsat of unit and cascode at
+fast_hot. The operating-point survey (tree 1e1c2e8 with the rework, schematic) shows every device of
+the bias block in saturation at every corner. Those under 50 mV are xmpt, xmp1 and xmp2 with
+19.5 mV at slow_cold (38.6 to 40.1 mV at typ) and the cascode xmptc with 29.9 mV at fast_hot. The
+op-amps' bias sinks xmbp and xmbn keep 39.8 mV at slow_cold. Both outputs stay within 0.95 % of
+5 uA at every corner (``signoff/bias.toml``), and the extra branch carries 5.1 to 6.2 uA. The item
+is closed.
+
+1.22 Supply current at fast_hot, third look
+-------------------------------------------
+
+With the cascode bias branch of note 1.21 the bias block and both op-amps draw 209.8 uA at
+slow_cold and 233.1 uA at fast_hot against the 225 uA target (sign-off run with the four blocks
+drawn). Every current is a copy of the 5 uA reference, so the spread over the corners comes from
+mirror errors. At fast_hot the target needs 8 uA (3.5 %) less. Running the cascode bias branch at a
+quarter of a unit would save about 4.6 uA, and the rest must come from the op-amps, whose loop
+crossover in integrator 1 (stretch row opamp_gbw) keeps only 1.2 % over its 10 MHz at fast_hot and
+falls about in proportion to their current. The two targets cannot both be met with this op-amp, so
+the current target is given up in favour of the crossover. The power row holds with 266.9 uW
+against 360 uW at typ, and the stretch row stays in ``signoff/pending``.

@@ -32,7 +32,7 @@ SIZES = {
     "xmss":     ("nmos",    1.0,     2.0,    1),
     "xmsp":     ("nmos",    1.0,     1.0,    1),    # xmsp, xmsn
     "xrref":    ("rppd",    0.5,    69.0,    0),
-    "xrzp":     ("rppd",    1.0,    16.0,    0),    # xrzp, xrzn
+    "xrzp":     ("rppd",    1.0,    13.0,    0),    # xrzp, xrzn
     "xrsp":     ("rppd",    0.5,    19.555, 37),    # xrsp, xrsn
     "xccp":     ("cmim",   39.0,    39.0),          # xccp, xccn
     "xcsp":     ("cmim",   14.1,    14.1),          # xcsp, xcsn

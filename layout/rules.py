@@ -288,11 +288,22 @@ def check_netlist(layout, cell, path):
 # Command line
 # ------------------------------------------------------------------------------
 
-def measure(path, cell_name, netlist=None):
+def nplus_areas(layout, cell):
+    """Number of separate N+ active areas outside NWell, each of which LU.b measures."""
+    nplus, _ = latchup_areas(layout, cell)
+    return nplus.merged().count()
+
+
+def measure(path, cell_name, netlist=None, passive=False):
     layout, cell = load(path, cell_name)
     if netlist is not None:
         check_netlist(layout, cell, netlist)
-    figures = {"lub_worst_um": lub_worst_um(layout, cell)}
+    # A passive cell (resistors only) has no N+ active for LU.b to measure. Its row
+    # counts those areas instead, so an N+ area drawn into it fails the row.
+    if passive:
+        figures = {"nplus_areas": nplus_areas(layout, cell)}
+    else:
+        figures = {"lub_worst_um": lub_worst_um(layout, cell)}
     figures.update(spacing_counts(layout, cell))
     figures["space_violations"] = sum(figures[rule.figure] for rule in SPACING_RULES)
     return figures
@@ -303,15 +314,21 @@ def main(argv=None):
     parser.add_argument("gds", help="layout file")
     parser.add_argument("--cell", required=True, help="cell to flatten and measure")
     parser.add_argument("--netlist", help="netlist extracted from the same layout, whose ports must match")
+    parser.add_argument("--passive", action="store_true",
+                        help="a cell without transistors: print the count of N+ areas outside NWell "
+                             "(nplus_areas) in place of the LU.b distance")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(arguments.gds, arguments.cell, arguments.netlist)
+        figures = measure(arguments.gds, arguments.cell, arguments.netlist, arguments.passive)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
-    print(f"lub_worst_um = {figures['lub_worst_um']:.3f}")
+    if arguments.passive:
+        print(f"nplus_areas = {figures['nplus_areas']}")
+    else:
+        print(f"lub_worst_um = {figures['lub_worst_um']:.3f}")
     for name in FIGURES[1:]:
         print(f"{name} = {figures[name]}")
     return 0

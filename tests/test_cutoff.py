@@ -62,3 +62,48 @@ def test_garbled_input_fails():
         cutoff.measure(FREQUENCY, np.full_like(FREQUENCY, np.nan))
     with pytest.raises(ValueError):
         cutoff.measure(FREQUENCY[:3], FREQUENCY[:3])
+
+
+# ------------------------------------------------------------------------------
+# Second-order fit
+# ------------------------------------------------------------------------------
+
+def test_fit_finds_butterworth():
+    fitted = cutoff.fit_second_order(FREQUENCY, second_order(FREQUENCY, 250e3, 1 / np.sqrt(2)))
+    assert fitted.f0_hz == pytest.approx(250e3, rel=1e-4)
+    assert fitted.q == pytest.approx(0.7071, rel=1e-4)
+    assert fitted.gain == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("f0, q, gain", [(244.2e3, 0.735, 1.0), (300e3, 0.5, 0.5), (125e3, 1.414, 2.0)])
+def test_fit_recovers_each_parameter(f0, q, gain):
+    fitted = cutoff.fit_second_order(FREQUENCY, second_order(FREQUENCY, f0, q, gain))
+    assert fitted.f0_hz == pytest.approx(f0, rel=1e-4)
+    assert fitted.q == pytest.approx(q, rel=1e-4)
+    assert fitted.gain == pytest.approx(gain, rel=1e-4)
+
+
+def test_fit_uses_only_the_band():
+    # a far pole at 5 MHz barely moves the fit from 1 kHz to 1 MHz
+    magnitude = second_order(FREQUENCY, 250e3, 1 / np.sqrt(2)) / np.abs(1 + 1j * FREQUENCY / 5e6)
+    fitted = cutoff.fit_second_order(FREQUENCY, magnitude)
+    assert fitted.q == pytest.approx(0.7071, rel=0.03)
+
+
+def test_fit_refuses_a_short_sweep():
+    frequency = np.logspace(3, 5, 41)
+    with pytest.raises(ValueError, match="span"):
+        cutoff.fit_second_order(frequency, second_order(frequency, 250e3, 0.7071))
+
+
+def test_fit_refuses_a_high_pass():
+    s = 2j * np.pi * FREQUENCY / (2 * np.pi * 250e3)
+    with pytest.raises(ValueError):
+        cutoff.fit_second_order(FREQUENCY, np.abs(s * s / (s * s + s / 0.7071 + 1)))
+
+
+def test_fit_refuses_garbled_magnitude():
+    magnitude = second_order(FREQUENCY, 250e3, 0.7071)
+    magnitude[10] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        cutoff.fit_second_order(FREQUENCY, magnitude)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop.py               Downward gain margin against known loops
+# test_loop.py               Loop margins against known loops
 # ==============================================================================
 
 import numpy as np
@@ -64,15 +64,33 @@ def test_loop_never_crossing_unity_fails():
         loop.downward_margin(FREQUENCY, np.full(FREQUENCY.shape, -100.0 + 0j))
 
 
+def write_loop(path, values):
+    path.write_text("".join(f"{f:.9e} {v.real:.9e} {f:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, values)))
+
+
 def test_post_prints_both_margins(tmp_path, capsys):
+    for index, gain in ((1, 4.0), (2, 2.0)):
+        write_loop(tmp_path / f"dmloop{index}.dat", three_poles(FREQUENCY, gain, 1e6))
     for index, gain in ((1, 1000.0), (2, 200.0)):
-        values = three_poles(FREQUENCY, gain, 1e4)
-        (tmp_path / f"cmloop{index}.dat").write_text("".join(
-            f"{f:.9e} {v.real:.9e} {f:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, values)))
+        write_loop(tmp_path / f"cmloop{index}.dat", three_poles(FREQUENCY, gain, 1e4))
     assert post.main(["stability", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["gm_down_cm1_db"]) == pytest.approx(20 * np.log10(125), abs=0.05)
     assert float(printed["gm_down_cm2_db"]) == pytest.approx(20 * np.log10(25), abs=0.05)
+    assert float(printed["gm_dm1_db"]) == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert float(printed["gm_dm2_db"]) == pytest.approx(20 * np.log10(4), abs=0.05)
+    assert float(printed["multiple_crossings"]) == 0
+
+
+def test_post_counts_loops_that_cross_twice(tmp_path, capsys):
+    s = 1j * FREQUENCY
+    write_loop(tmp_path / "dmloop1.dat", 0.5e6 / s * (1 + s / 1e6) ** 2 / ((1 + s / 1e7) ** 2 * (1 + s / 1e9)))
+    write_loop(tmp_path / "dmloop2.dat", three_poles(FREQUENCY, 4.0, 1e6))
+    for index in (1, 2):
+        write_loop(tmp_path / f"cmloop{index}.dat", three_poles(FREQUENCY, 4.0, 1e6))
+    assert post.main(["stability", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["multiple_crossings"]) == 1
 
 
 def test_post_fails_on_missing_loop(tmp_path, capsys):
@@ -81,5 +99,89 @@ def test_post_fails_on_missing_loop(tmp_path, capsys):
 
 
 def test_post_fails_on_garbled_loop(tmp_path, capsys):
-    (tmp_path / "cmloop1.dat").write_text("1 2 3\nnot numbers\n")
+    (tmp_path / "dmloop1.dat").write_text("1 2 3\nnot numbers\n")
     assert post.main(["stability", "--dir", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Phase and gain margin
+# ------------------------------------------------------------------------------
+
+def test_margins_of_three_equal_poles():
+    # gain 100, poles at 1 MHz: 180 deg at sqrt(3) MHz where |T| = 12.5, so the loop
+    # is unstable and its gain margin negative; unity at sqrt(100^(2/3) - 1) MHz
+    found = loop.margins(FREQUENCY, three_poles(FREQUENCY, 100.0, 1e6))
+    assert found.crossover_hz == pytest.approx(np.sqrt(100 ** (2 / 3) - 1) * 1e6, rel=0.01)
+    assert found.phase_margin_deg == pytest.approx(180 - 3 * np.degrees(np.arctan(np.sqrt(100 ** (2 / 3) - 1))),
+                                                   abs=0.5)
+    assert found.gain_margin_db is None
+    assert found.crossings == 1
+
+
+def test_margins_of_a_stable_loop():
+    # gain 4 with poles at 1 MHz: |T| = 0.5 at 180 deg, 6.02 dB of gain margin
+    found = loop.margins(FREQUENCY, three_poles(FREQUENCY, 4.0, 1e6))
+    assert found.gain_margin_db == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert found.gain_margin_hz == pytest.approx(np.sqrt(3) * 1e6, rel=0.01)
+    assert found.phase_margin_deg == pytest.approx(180 - 3 * np.degrees(np.arctan(np.sqrt(4 ** (2 / 3) - 1))),
+                                                   abs=0.5)
+
+
+def test_gain_margin_follows_gain_in_both_orders():
+    low = loop.margins(FREQUENCY, three_poles(FREQUENCY, 2.0, 1e6)).gain_margin_db
+    high = loop.margins(FREQUENCY, three_poles(FREQUENCY, 4.0, 1e6)).gain_margin_db
+    assert low == pytest.approx(high + 20 * np.log10(2), abs=0.05)
+
+
+def shelf(frequency, level):
+    """An integrator with a zero at 1 MHz and poles at 10 and 100 MHz: a shelf at `level` beyond the zero."""
+    s = 1j * frequency
+    gain = level * 1e6
+    return gain / s * (1 + s / 1e6) / ((1 + s / 1e7) * (1 + s / 1e8))
+
+
+def test_single_crossing_of_a_shelf_below_unity():
+    found = loop.margins(FREQUENCY, shelf(FREQUENCY, 0.5))
+    assert found.crossings == 1
+    assert found.crossover_hz < 1e6
+
+
+def test_shelf_above_unity_is_read_at_its_last_crossing():
+    # The gain falls through 0 dB near 0.6 MHz, rises above it between the
+    # double zero at 1 MHz and the double pole at 10 MHz, and falls again near 48 MHz.
+    s = 1j * FREQUENCY
+    gain = 0.5e6 / s * (1 + s / 1e6) ** 2 / ((1 + s / 1e7) ** 2 * (1 + s / 1e9))
+    found = loop.margins(FREQUENCY, gain)
+    assert found.crossings == 3
+    assert found.crossover_hz == pytest.approx(4.79e7, rel=0.02)
+
+
+def test_margins_refuse_a_loop_still_above_unity():
+    with pytest.raises(ValueError, match="never falls"):
+        loop.margins(FREQUENCY, 1e12 / (1 + 1j * FREQUENCY / 1e3))
+
+
+def test_margins_refuse_garbled_input():
+    gain = three_poles(FREQUENCY, 4.0, 1e6)
+    gain[20] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        loop.margins(FREQUENCY, gain)
+    with pytest.raises(ValueError, match="equal"):
+        loop.margins(FREQUENCY[:-1], three_poles(FREQUENCY, 4.0, 1e6))
+
+
+def test_post_opamp_names_its_figures(tmp_path, capsys):
+    write_loop(tmp_path / "opamp_dmloop.dat", three_poles(FREQUENCY, 4.0, 1e6))
+    write_loop(tmp_path / "opamp_cmloop.dat", three_poles(FREQUENCY, 2.0, 1e6))
+    assert post.main(["opamp", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["gm_db"]) == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert float(printed["gm_cm_db"]) == pytest.approx(20 * np.log10(4), abs=0.05)
+    assert float(printed["pm_deg"]) < float(printed["pm_cm_deg"])
+    assert float(printed["gbw_mhz"]) > float(printed["ugf_cm_mhz"])
+
+
+def test_post_opamp_fails_on_missing_loop(tmp_path, capsys):
+    write_loop(tmp_path / "opamp_dmloop.dat", three_poles(FREQUENCY, 4.0, 1e6))
+    assert post.main(["opamp", "--dir", str(tmp_path)]) == 1
+    assert "opamp_cmloop.dat" in capsys.readouterr().out

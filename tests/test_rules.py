@@ -192,3 +192,23 @@ def test_missing_netlist_fails(tmp_path):
     path = labelled(tmp_path / "cell.gds", "a")
     with pytest.raises(rules.RuleError, match="no such netlist"):
         rules.measure(path, "TOP", tmp_path / "absent.spice")
+
+
+# ------------------------------------------------------------------------------
+# Passive cells
+# ------------------------------------------------------------------------------
+
+def test_passive_cell_counts_no_nplus(tmp_path):
+    path = build(tmp_path / "cell.gds", case(SPACING, "metal1_plates_0u21"))
+    result = run_script(path, "--cell", "TOP", "--passive")
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["nplus_areas"] + list(PRINTED[1:])
+    assert dict(line.split(" = ") for line in result.stdout.splitlines())["nplus_areas"] == "0"
+
+
+def test_passive_cell_counts_each_nplus_area(tmp_path):
+    path = build(tmp_path / "cell.gds", case(LATCHUP, "tie_at_19um"))
+    layout, cell = rules.load(path, "TOP")
+    assert rules.nplus_areas(layout, cell) == 1
+    assert rules.measure(path, "TOP", passive=True)["nplus_areas"] == 1

@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+# the project's root for aafmeas, and benches/ for the model bench's helpers
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from aafmeas import cutoff, fit, noise, stats, wrdata  # noqa: E402
 from model import gain_at, inline  # noqa: E402
 from model import simulate as run_deck  # noqa: E402

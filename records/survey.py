@@ -40,6 +40,7 @@ ROLES = [
     ("trimcap",  "xd*",      "driver"),      # static inverter at a rail
     ("opamp",    "xms[pn]",  "start-up"),    # pull-down, off once running
     ("opamp",    "xmss",     "start-up"),    # sense, triode with su near ground
+    ("bias",     "xmp[ud]*", "pull"),        # trim pin pull, at zero VDS on a pin at its default
 ]
 
 
