@@ -7,7 +7,7 @@
     python3 doc/plots.py [RUN_SPEC_FOLDER] [RUN_NAME]
 
 RUN_SPEC_FOLDER defaults to build/signoff/aaf/spec; RUN_NAME goes into each title, so that a
-figure names the run that made it. The op-amp in every filter bench is the extracted one.
+figure names the run that made it. Every leaf block in the filter benches is the extracted one.
 """
 
 import re
@@ -41,7 +41,7 @@ def response():
     axes.axvline(250e3, color="grey", linewidth=0.6)
     axes.axhline(-3, color="grey", linewidth=0.6)
     axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-60, 3), xlim=(1e3, 1e7),
-             title=f"Response after trim, extracted op-amp, {NAME}")
+             title=f"Response after trim, extracted blocks, {NAME}")
     axes.title.set_fontsize(9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
@@ -60,7 +60,7 @@ def distortion():
     axes.vlines(frequency[1:], -160, decibels, linewidth=1.2)
     axes.plot(frequency[1:], decibels, "o", markersize=3)
     axes.set(xlabel="frequency (Hz)", ylabel="level (dBc)", xlim=(0, 220e3), ylim=(-160, 5))
-    axes.set_title(f"0.8 Vppd 20 kHz output, slow_cold, extracted op-amp, {NAME}", fontsize=9)
+    axes.set_title(f"0.8 Vppd 20 kHz output, slow_cold, extracted blocks, {NAME}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "thd_spectrum.png", dpi=110)
@@ -72,7 +72,7 @@ def two_tone():
     axes.plot(1e6 * time, 1e3 * source, linewidth=0.6, label="source")
     axes.plot(1e6 * time, 1e3 * output, linewidth=1.0, label="output")
     axes.set(xlabel="time (us)", ylabel="differential (mV)")
-    axes.set_title(f"20 kHz and 1 MHz two-tone at typ, extracted op-amp, {NAME}", fontsize=9)
+    axes.set_title(f"20 kHz and 1 MHz two-tone at typ, extracted blocks, {NAME}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()

@@ -288,11 +288,11 @@ def pyplot():
 def plot_stopband(model, transistors, run):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for (frequency, magnitude), label in ((model, "Verilog-A model"), (transistors, "extracted op-amp")):
+    for (frequency, magnitude), label in ((model, "Verilog-A model"), (transistors, "extracted blocks")):
         axes.semilogx(frequency, 20 * np.log10(magnitude), label=label)
     axes.axvline(250e3, color="grey", linewidth=0.6)
     axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", xlim=(1e3, 2e7), ylim=(-100, 5))
-    axes.set_title(f"Response at typ, Verilog-A model and extracted op-amp\nrun {run}", fontsize=9)
+    axes.set_title(f"Response at typ, Verilog-A model and extracted blocks\nrun {run}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -303,13 +303,13 @@ def plot_stopband(model, transistors, run):
 def plot_noise(model, transistors, run):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for (frequency, density), label in ((model, "Verilog-A model"), (transistors, "extracted op-amp")):
+    for (frequency, density), label in ((model, "Verilog-A model"), (transistors, "extracted blocks")):
         axes.loglog(frequency, 1e9 * density, label=label)
     axes.set(xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)", xlim=(1e3, 1e7))
     axes.yaxis.set_major_formatter(plt.ScalarFormatter())
     axes.yaxis.set_minor_formatter(plt.NullFormatter())
     axes.set_yticks([10, 20, 50, 100, 200, 500])
-    axes.set_title(f"Differential output noise at typ, Verilog-A model and extracted op-amp\nrun {run}",
+    axes.set_title(f"Differential output noise at typ, Verilog-A model and extracted blocks\nrun {run}",
                    fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
@@ -332,7 +332,7 @@ def parameter_table(figures, parameters):
             fit.one(figures, f"{name}_kohm") for name in ("rin", "rdamp", "rfb", "r2")), "kohm"),
         ("Source resistance rsrc", f"{parameters['rsrc'] / 1e3:.2f}", "kohm"),
         ("Model cutoff", f"{fit.one(figures, 'fc_khz'):.2f}", "kHz"),
-        ("Transistor cutoff, extracted op-amp", f"{fit.one(figures, 'fc_transistor_khz'):.2f}", "kHz"),
+        ("Transistor cutoff, extracted blocks", f"{fit.one(figures, 'fc_transistor_khz'):.2f}", "kHz"),
     ]
     lines = ["| Parameter | Value | Unit |", "|---|---:|---|"]
     lines += [f"| {name} | {value} | {unit} |" for name, value, unit in rows]
@@ -423,14 +423,14 @@ def spectra(signoff, start, tree):
     plot_noise((model_frequency, model_density), (transistor_frequency, transistor_density), run)
 
     # tables
-    stop_rows = ["| Frequency (MHz) | Model (dB) | Extracted op-amp (dB) | Model less extracted (dB) |",
+    stop_rows = ["| Frequency (MHz) | Model (dB) | Extracted blocks (dB) | Model less extracted (dB) |",
                  "|---:|---:|---:|---:|"]
     for target in STOPBAND_HZ:
         first, second = model_stop[target], transistor_stop[target]
         gap = None if second is None else first - second
         stop_rows.append(f"| {target / 1e6:g} | {first:.2f} | {number(second)} | {number(gap)} |")
 
-    spot_rows = ["| Frequency (kHz) | Model (nV/rtHz) | Extracted op-amp (nV/rtHz) | "
+    spot_rows = ["| Frequency (kHz) | Model (nV/rtHz) | Extracted blocks (nV/rtHz) | "
                  "Model less extracted (dB) |", "|---:|---:|---:|---:|"]
     for target in SPOT_HZ:
         first = level_db(model_frequency, model_density, target)
@@ -440,7 +440,7 @@ def spectra(signoff, start, tree):
         spot_rows.append(f"| {target / 1e3:g} | {number(nano[0], 1)} | {number(nano[1], 1)} | "
                          f"{number(gap)} |")
 
-    share_rows = ["| Source | Model (uVrms) | Extracted op-amp (uVrms) |", "|---|---:|---:|"]
+    share_rows = ["| Source | Model (uVrms) | Extracted blocks (uVrms) |", "|---|---:|---:|"]
     for label, group, figure in (("Resistors, including the source", "res", "vn_res_uv"),
                                  ("Op-amp 1", "op1", "vn_op1_uv"), ("Op-amp 2", "op2", "vn_op2_uv"),
                                  ("Bias block and trim switches", None, "vn_other_uv")):
@@ -469,8 +469,8 @@ def spectra(signoff, start, tree):
         "## 2. Stopband", "",
         "Attenuation is read against the gain at 1 kHz, interpolated in dB over log frequency on "
         "sweeps of 40 points a decade. The model column is the model bench's own sweep to 20 MHz, "
-        "and the extracted op-amp column is the transistor cutoff deck of the same model bench run "
-        "(extracted op-amp, other blocks schematic), whose sweep ends at 10 MHz.", "",
+        "and the extracted column is the transistor cutoff deck of the same model bench run "
+        "(the blocks that signoff/aaf.toml extracts), whose sweep ends at 10 MHz.", "",
         "\n".join(stop_rows), "",
         f"The model's figure at 2 MHz is also the stopband row's figure in the same run "
         f"({bench_stop:.2f} dB). " + stopband_text(model_stop, transistor_stop), "",
@@ -508,12 +508,12 @@ def plot_offset(outputs_mv, transistors_mv, expected_mv, run):
     axes.hist(outputs_mv, bins=40, density=True, alpha=0.6,
               label=f"Verilog-A model, {outputs_mv.size} draws")
     axes.hist(transistors_mv, bins=10, density=True, histtype="step", linewidth=1.2,
-              label=f"extracted op-amp, {transistors_mv.size} samples")
+              label=f"extracted blocks, {transistors_mv.size} samples")
     grid = np.linspace(-4 * expected_mv, 4 * expected_mv, 400)
     axes.plot(grid, np.exp(-0.5 * (grid / expected_mv) ** 2) / (expected_mv * np.sqrt(2 * np.pi)),
               color="black", linewidth=0.8, label="analytic, sqrt(10) op-amp sigma")
     axes.set(xlabel="differential output offset (mV)", ylabel="density (1/mV)")
-    axes.set_title(f"Untrimmed output offset at typ, Verilog-A model and extracted op-amp\nrun {run}",
+    axes.set_title(f"Untrimmed output offset at typ, Verilog-A model and extracted blocks\nrun {run}",
                    fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
@@ -568,7 +568,7 @@ def offset(signoff, start, tree):
     spread_rows = ["| Source | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |",
                    "|---|---:|---:|---:|---:|---:|"]
     for label, spread in ((f"Verilog-A model, seed {OFFSET_SEED}", model.spread),
-                          ("Extracted op-amp, offset bench", filter_spread)):
+                          ("Extracted blocks, offset bench", filter_spread)):
         spread_rows.append(f"| {label} | {spread.count} | {spread.mean:.3f} | {spread.sigma:.3f} | "
                            f"{spread.low:.3f} | {spread.high:.3f} |")
     spread_rows.append(f"| Analytic, sqrt(10) sigma | | 0 | {expected:.3f} | {-3 * expected:.3f} | "
@@ -590,7 +590,7 @@ def offset(signoff, start, tree):
         "the filter's offset samples with -j 2, then the model deck.", "",
         run_table(sims.values(), decks),
         "## 1. Op-amp offset", "",
-        f"The op-amp offset testbench (`benches/opamp_offset.sp`, extracted op-amp) gave an input "
+        f"The op-amp offset testbench (`benches/opamp_offset.sp`, extracted blocks) gave an input "
         f"offset sigma of {opamp.sigma:.4f} mV and a mean of {opamp.mean:.4f} mV over {opamp.count} "
         f"fixed-seed mismatch samples at typ (stretch row opamp_offset_sigma, {sigma_row:.4f} mV, "
         f"{sigma_where}). The figure is the output offset of op-amp 1 in its resistor network over "
@@ -608,7 +608,7 @@ def offset(signoff, start, tree):
         f"{model.gain2:.3f} from vos2.", "",
         "## 3. Output offset", "",
         "The output offset of the model is given below beside the filter's offset bench "
-        "(`benches/offset.sp`, extracted op-amp, untrimmed) and the analytic figure. The bench "
+        "(`benches/offset.sp`, extracted blocks, untrimmed) and the analytic figure. The bench "
         f"feeds the binding row offset, whose mean -/+ 3 sigma must lie within {row_limits('offset')} "
         f"(row figures {offset_rows[0]:.3f} and {offset_rows[1]:.3f} mV, {offset_where}).", "",
         "\n".join(spread_rows), "",

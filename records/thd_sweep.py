@@ -161,7 +161,8 @@ def record(results, notes, command, tree, seconds, jobs):
         "# THD against amplitude and tone", "",
         "The filter's harmonic distortion at slow_cold is given for differential output "
         "amplitudes of 0.2 to 1.2 Vppd and tones of 5 to 100 kHz. Every point simulates the "
-        "filter with the op-amp extracted from its layout, after the trim search, as the THD row "
+        "filter with its four leaf blocks extracted from their layouts, after the trim search, as "
+        "the THD row "
         "of the specification does at 0.8 Vppd and 20 kHz.", "",
         "Written by `make thd-sweep`, which ran `%s` for each tone, %d runs at a time, on tree "
         "%s, in %.0f s." % (command, jobs, tree, seconds), "",
@@ -251,7 +252,7 @@ def main(argv=None):
         arguments.signoff, arguments.config, BENCH, CORNER)
     text, failed = record(results, notes, command, tree_text(tree), seconds, arguments.jobs)
     (ROOT / RECORD).write_text(text)
-    draw(results, "THD at %s, extracted op-amp, make thd-sweep on tree %s, %.0f s" % (
+    draw(results, "THD at %s, extracted blocks, make thd-sweep on tree %s, %.0f s" % (
         CORNER, tree, seconds), ROOT / FIGURE)
     print(text, end="")
     return 1 if failed else 0

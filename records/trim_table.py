@@ -219,7 +219,7 @@ def plot(corners, results, name, path):
     for edge in (1 - DESIGN_PCT / 100, 1 + DESIGN_PCT / 100):
         axes.axhline(TARGET_KHZ * edge, color="grey", linewidth=0.6, linestyle="--")
     axes.set(xlabel="trim code", ylabel="model cutoff (kHz)", xticks=list(CODES))
-    axes.set_title(f"Model cutoff at 27 C, fitted to the extracted op-amp, {name}", fontsize=9)
+    axes.set_title(f"Model cutoff at 27 C, fitted to the extracted blocks, {name}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -275,9 +275,9 @@ def main(argv=None):
         "The cutoff is trimmed by the 3-bit capacitor code, C(code) = Cu (14 + code), which the search "
         "in `benches/trim.inc` chooses at each corner's process and passives at 27 C and 1.2 V and "
         "which is then held. At each corner and temperature the model bench fits the Verilog-A "
-        "model to the op-amp bench on the extracted op-amp and to the trim capacitor and resistor "
-        "benches on their schematics, and gives the model's cutoff at every code. The transistor "
-        "cutoff comes from the same run, on the extracted op-amp with the other blocks schematic.", "",
+        "model to the op-amp, trim capacitor and resistor benches on the blocks that "
+        "`signoff/aaf.toml` extracts, and gives the model's cutoff at every code. The transistor "
+        "cutoff comes from the same run, on the same blocks.", "",
         "Written by `make trim-table` (run `%s`), which ran `%s sim %s %s --corner CORNER --at temp=T` "
         "at %s and at %s C, %d runs at a time, on tree %s, in %.0f s." % (
             name, arguments.signoff, arguments.config, BENCH, ", ".join(names),
@@ -300,7 +300,7 @@ def main(argv=None):
         "![Model cutoff against code at 27 C](figures/trim_table.png)", "",
         "*Model cutoff against trim code at 27 C, one curve for each corner with its chosen code "
         "circled, and 250 kHz with the ±%.1f %% design target marked. Model fitted to the "
-        "extracted op-amp and the schematic trim capacitors and resistors, run `%s`.*" % (
+        "extracted blocks, run `%s`.*" % (
             DESIGN_PCT, name), "",
     ])
     if notes:
