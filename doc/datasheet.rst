@@ -20,16 +20,19 @@ equations
    V2 =  V1            / (s tau2)      tau2 = R2 C2 = 900.3 ns
 
 with R1 = 50 kohm (49 kohm on chip plus the source), R2 = 100 kohm and C1 = C2 = 9.0 pF at the
-centre code. Each integrator uses the same two-stage Miller op-amp with an NMOS input pair and
-continuous-time common-mode feedback. A 3-bit binary-weighted cap_cmim bank in each of the four
-integrating capacitors scales every capacitor together, so the response stays Butterworth while the
-cutoff moves. The code is chosen for each process corner at 27 C and 1.2 V and then held over supply
-and temperature.
+centre code. The damping term of integrator 1 takes 48.1 kohm in place of R1, 3.8 % low, because the
+op-amps' finite gain-bandwidth and excess phase and the summing-node capacitance raise Q; the drawn
+filter then reads Q = 0.7071 in the middle of its corners (design failure notes, 1.19). Each
+integrator uses the same two-stage Miller op-amp with an NMOS input pair and continuous-time
+common-mode feedback. A 3-bit binary-weighted cap_cmim bank in each of the four integrating
+capacitors scales every capacitor together, so the response stays Butterworth while the cutoff
+moves. The code is chosen for each process corner at 27 C and 1.2 V and then held over supply and
+temperature.
 
 .. code-block:: text
 
                  +------------- R1 50k, output feedback (straight) -------------+
-                 |     +-- R1 50k, damping (straight) --+                       |
+                 |     +- Rd 48.1k, damping (straight) -+                       |
                  v     v                                |                       |
    inp, inn -- R1 49k x --> integrator 1 -------- v1 ---+--- x R2 100k --> integrator 2 --+-- outp, outn
    (1k source)            op-amp 1, 2 trimcaps                      op-amp 2, 2 trimcaps   2 pF each
@@ -38,9 +41,10 @@ and temperature.
    ibias -- bias -- ib1, ib2                            trim2..trim0 -- all four trimcaps
 
 Every figure in this datasheet is tagged with its source and names the run that made it.
-**extracted** means that the op-amp in the bench is the netlist that Magic extracted from its drawn
-layout (capacitance only), while the bias block, the trim capacitors and the resistor network are
-schematic netlists with junction areas and the PDK's estimated wire loads (``cparasitic``).
+**extracted** means that all four leaf blocks in the bench (the op-amp, the bias block, the trim
+capacitors and the resistor network) are the netlists that Magic extracted from their drawn layouts
+(capacitance only). The wires between the blocks are not drawn, and the top cell keeps estimated
+loads for them (``cparasitic``).
 **schematic** means that every cell is a schematic netlist, and **model** that the figure comes from
 the Verilog-A model with the parameters fitted at the same corner.
 
@@ -52,33 +56,42 @@ The runs named here are listed below.
 
    * - Run
      - What ran
+   * - ``ci-a92f6bd``
+     - ``.ci/run`` on a clean clone of commit a92f6bd in a fresh virtual environment with an empty
+       HOME, 2026-12-24, 1346 s on 8 cores with design-aid runs beside it: ``signoff run`` of
+       ``signoff/aaf.toml`` (SIGNOFF PASS, 33 of 33 rows and 3 of 3 faults) and of
+       ``signoff/opamp.toml``, ``signoff/bias.toml``, ``signoff/trimcap.toml`` and
+       ``signoff/aafnet.toml`` (each SIGNOFF PASS)
+   * - ``survey-a92f6bd``
+     - ``make survey`` on tree a92f6bd, schematic, 56 s
+   * - ``icmr-a92f6bd``
+     - ``make icmr`` on tree a92f6bd, extracted blocks
+   * - ``thd-sweep-29bf352``
+     - ``make thd-sweep`` on tree 29bf352, extracted blocks (THD sweep record)
+   * - ``model-spectra-29bf352-dirty``
+     - ``make model-spectra`` on tree 29bf352 with the THD sweep record just written, model and
+       extracted blocks at typ (model spectra record)
+   * - ``trim-table-29bf352``
+     - ``make trim-table`` on tree 29bf352, model and extracted blocks, 346 s (trim table record)
+   * - ``model-offset-29bf352``
+     - ``make model-offset`` on tree 29bf352, 1,000 model samples and 30 transistor samples at typ,
+       329 s (model offset record)
+   * - ``usage-notes-1e1c2e8-dirty``
+     - ``make usage-notes`` on tree 1e1c2e8 with the changes of a92f6bd not yet committed, the
+       same circuit as a92f6bd, extracted blocks, 1282 s (usage notes record)
    * - ``ci-e65ce7f``
      - ``.ci/run`` on a clean clone of commit e65ce7f with an empty HOME, 2026-12-24, 1313 s on 8
-       cores: ``signoff run signoff/aaf.toml`` (SIGNOFF PASS, 22 of 22 rows and 3 of 3 faults)
-       and ``signoff run signoff/opamp.toml`` (SIGNOFF PASS)
+       cores, with only the op-amp drawn
    * - ``budget-4a5935c``
      - ``signoff sim signoff/aaf.toml cutoff`` on tree 4a5935c at typ with ``--at vdd=1.08,1.32``
        and ``--at temp=-40,85``, and with ``--schematic`` at all four corners
-   * - ``icmr-9cd10f9``
-     - ``make icmr`` on tree 9cd10f9, extracted op-amp, 443 s
-   * - ``survey-9cd10f9``
-     - ``make survey`` on tree 9cd10f9, schematic, 63 s
    * - ``crossings-8caf139``
      - ``make crossings`` on tree 8caf139, extracted op-amp, 1821 s (crossings record)
-   * - ``thd-sweep-669bd20-dirty``
-     - ``make thd-sweep`` on tree 669bd20 with its own files not yet committed, extracted op-amp,
-       146 s (THD sweep record)
-   * - ``trim-table-4a5935c-dirty``
-     - ``make trim-table`` on tree 4a5935c with its own files not yet committed, model and
-       extracted op-amp, 700 s (trim table record)
-   * - ``model-spectra-4a5935c-dirty``
-     - ``make model-spectra``, likewise, model and extracted op-amp at typ, 142 s (model spectra
-       record)
-   * - ``model-offset-4a5935c-dirty``
-     - ``make model-offset``, likewise, 1,000 model samples and 30 transistor samples at typ, 628 s
-       (model offset record)
 
-The circuit (cells and layout) is the same in every run listed.
+The first eight runs are of the present circuit, with all four leaf blocks drawn. The last three ran
+on the earlier circuit, in which only the op-amp was drawn, the nulling resistor was 4.2 kohm, the
+damping resistor 50 kohm and the bias block had no separate cascode bias branch. Their figures are
+kept as design records and are marked as such where they are quoted.
 
 2. Pins
 =======
@@ -113,9 +126,9 @@ The pins of the top cell are listed below.
 =========================
 
 The sign-off corners are given in the table below; the input common mode is 0.6 V, the source
-1 kohm on each side, the load 2 pF on each output and the bias current 5 uA. Every testbench first
-runs the trim search at 27 C and 1.2 V on the corner's models and then returns to the corner. The
-codes are those that every bench of run ``ci-e65ce7f`` printed.
+1 kohm on each side, the load 2 pF on each output and the bias current 5 uA. Every testbench but
+the untrimmed offset bench first runs the trim search at 27 C and 1.2 V on the corner's models and
+then returns to the corner. The codes are those that every bench of run ``ci-a92f6bd`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -131,13 +144,13 @@ codes are those that every bench of run ``ci-e65ce7f`` printed.
      - typical
      - 1.20 V
      - 27 C
-     - 3
+     - 2
    * - slow_cold
      - ss
      - bcs (low R, low C)
      - 1.08 V
      - -40 C
-     - 7
+     - 6
    * - fast_hot
      - ff
      - wcs (high R, high C)
@@ -153,14 +166,16 @@ codes are those that every bench of run ``ci-e65ce7f`` printed.
 
 The crossings of the specification's ranges (slow devices with high RC, fast devices with low RC at
 both supplies, crossed passives at tt, tt cold and hot) are not sign-off corners; each block's
-shortest bench was run there once in run ``crossings-8caf139``, and every binding row held
-(crossings record, section 2).
+shortest bench was run there once in run ``crossings-8caf139``, on the earlier circuit, and every
+binding row held (crossings record, section 2). They have not been run again on the present
+circuit.
 
 4. Electrical characteristics
 =============================
 
 The table gives every binding row of the specification and every stretch and own row of the
-sign-off configurations at each corner, from run ``ci-e65ce7f``. It is written by
+sign-off configurations at each corner, from run ``ci-a92f6bd``, with all four leaf blocks
+extracted. It is written by
 ``doc/characteristics.py`` from the run's ``values.csv``. A row that the specification states at
 fewer corners shows "not run" elsewhere. Where a corner has several figures (the mismatch samples,
 both supplies, the sampling capacitor open), the worst is given, or both bounds for a row with a
@@ -181,284 +196,454 @@ lower and an upper limit.
      - Source
    * - Cutoff after trim
      - 235 to 265 kHz
-     - 253.1
-     - 254.2
-     - 252.1
-     - 256.6
-     - extracted op-amp, ci-e65ce7f
+     - 256
+     - 255.2
+     - 239.8
+     - 243.8
+     - extracted, ci-a92f6bd
    * - Output offset, mean -/+ 3 sigma, 30 samples
      - -7.5 to 7.5 mV
-     - -2.945 / 3.246
-     - -2.877 / 3.122
-     - -3 / 3.356
-     - -2.841 / 3.062
-     - extracted op-amp, ci-e65ce7f
+     - -3.125 / 3.023
+     - -3.005 / 2.89
+     - -3.225 / 3.136
+     - -2.968 / 2.841
+     - extracted, ci-a92f6bd
    * - CMRR at 10 kHz, worst of 30 samples
      - at least 45 dB
-     - 75.55
-     - 75.41
-     - 76.64
-     - 78.91
-     - extracted op-amp, ci-e65ce7f
+     - 73.79
+     - 73.62
+     - 74.01
+     - 76.23
+     - extracted, ci-a92f6bd
    * - THD, 0.8 Vppd at 20 kHz
      - at most -60 dBc
      - not run
      - -103.4
      - not run
      - not run
-     - extracted op-amp, ci-e65ce7f
+     - extracted, ci-a92f6bd
    * - Phase margin, op-amp 1 loop
      - at least 55 deg
-     - 82.54
-     - 77.33
-     - 87.11
-     - 90.41
-     - extracted op-amp, ci-e65ce7f
+     - 78.53
+     - 73.51
+     - 82.34
+     - 87.64
+     - extracted, ci-a92f6bd
    * - Phase margin, op-amp 2 loop
      - at least 55 deg
-     - 70.83
-     - 65.78
-     - 75.45
-     - 79.1
-     - extracted op-amp, ci-e65ce7f
+     - 67.14
+     - 62.19
+     - 71.2
+     - 75.8
+     - extracted, ci-a92f6bd
    * - Phase margin, CM loop 1
      - at least 45 deg
-     - 65.79
-     - 62.33
-     - 69.15
-     - 71.32
-     - extracted op-amp, ci-e65ce7f
+     - 63.4
+     - 60.02
+     - 66.49
+     - 67.82
+     - extracted, ci-a92f6bd
    * - Phase margin, CM loop 2
      - at least 45 deg
-     - 59.89
-     - 55.91
-     - 63.67
-     - 65.19
-     - extracted op-amp, ci-e65ce7f
+     - 57.69
+     - 53.79
+     - 61.2
+     - 61.99
+     - extracted, ci-a92f6bd
    * - Output noise, 1 kHz to 1 MHz
      - at most 100 uV
-     - 62.94
+     - 64.11
      - not run
      - not run
      - not run
-     - extracted op-amp, ci-e65ce7f
+     - extracted, ci-a92f6bd
    * - Supply power
      - at most 360 uW
-     - 261.9
+     - 266.9
      - not run
      - not run
      - not run
-     - extracted op-amp, ci-e65ce7f
+     - extracted, ci-a92f6bd
    * - Two-tone rejection, 20 kHz less 1 MHz, at typ
      - at least 20 dB
-     - 24.49
+     - 23.69
      - not run
      - not run
      - not run
-     - extracted op-amp, ci-e65ce7f
+     - extracted, ci-a92f6bd
    * - Two-tone rejection, 20 kHz less 1 MHz
      - at least 20 dB
-     - 24.49
-     - 24.26
-     - 24.71
-     - 24.23
-     - extracted op-amp, ci-e65ce7f
+     - 23.69
+     - 23.59
+     - 24.93
+     - 24.46
+     - extracted, ci-a92f6bd
    * - Start-up settling
      - at most 50 us
-     - 0.8329
-     - 0.7358
-     - 0.9174
-     - 0.9139
-     - extracted op-amp, ci-e65ce7f
+     - 0.8549
+     - 0.7541
+     - 0.9428
+     - 0.9381
+     - extracted, ci-a92f6bd
    * - Model cutoff against the extracted filter
      - -3 to 3 %
-     - -0.836
-     - -0.604
-     - -1.058
-     - -0.771
-     - model against extracted, ci-e65ce7f
+     - -0.862
+     - -0.692
+     - -1.106
+     - -0.882
+     - model against extracted, ci-a92f6bd
    * - Output offset within 4 mV (stretch)
      - -4 to 4 mV
-     - -2.945 / 3.246
-     - -2.877 / 3.122
-     - -3 / 3.356
-     - -2.841 / 3.062
-     - extracted op-amp, ci-e65ce7f
+     - -3.125 / 3.023
+     - -3.005 / 2.89
+     - -3.225 / 3.136
+     - -2.968 / 2.841
+     - extracted, ci-a92f6bd
    * - Attenuation at 2 MHz on the model (stretch)
      - at least 34 dB
-     - 36.7
-     - 36.4
-     - 36.99
-     - 36.35
-     - model, ci-e65ce7f
+     - 35.88
+     - 35.71
+     - 37.24
+     - 36.59
+     - model, ci-a92f6bd
    * - Passband peaking
      - at most 0.3 dB
-     - 0.0266
-     - 0.0154
-     - 0.0399
-     - 0.0212
-     - extracted op-amp, ci-e65ce7f
+     - 0.0002
+     - 0
+     - 0.0017
+     - 0
+     - extracted, ci-a92f6bd
    * - Passband gain at 1 kHz
      - -0.3 to 0.3 dB
-     - -0.0267
-     - -0.0497
-     - -0.0076
-     - -0.0067
-     - extracted op-amp, ci-e65ce7f
+     - -0.0271
+     - -0.0501
+     - -0.0081
+     - -0.0069
+     - extracted, ci-a92f6bd
    * - Model cutoff at the searched code
      - 235 to 265 kHz
-     - 251
-     - 252.7
-     - 249.5
-     - 254.6
-     - model, ci-e65ce7f
+     - 253.8
+     - 253.4
+     - 237.1
+     - 241.7
+     - model, ci-a92f6bd
    * - Phase margin, op-amp 2 loop, sampling capacitor open
      - at least 55 deg
-     - 80.92
-     - 75.94
-     - 85.27
-     - 88.99
-     - extracted op-amp, ci-e65ce7f
+     - 77.09
+     - 72.37
+     - 80.71
+     - 86.88
+     - extracted, ci-a92f6bd
    * - Phase margin, CM loop 2, sampling capacitor open
      - at least 45 deg
-     - 65.74
-     - 62.26
-     - 69.12
-     - 71.35
-     - extracted op-amp, ci-e65ce7f
+     - 63.46
+     - 60.05
+     - 66.56
+     - 67.95
+     - extracted, ci-a92f6bd
    * - Downward gain margin, CM loop 1
      - at least 20 dB
-     - 36.16
-     - 35.57
-     - 37.04
-     - 37.03
-     - extracted op-amp, ci-e65ce7f
+     - 35.94
+     - 35.35
+     - 36.82
+     - 36.81
+     - extracted, ci-a92f6bd
    * - Downward gain margin, CM loop 2
      - at least 20 dB
-     - 42.88
-     - 37.81
-     - 44.69
-     - 42.54
-     - extracted op-amp, ci-e65ce7f
-   * - Start-up settling, fast devices at 1.08 V
-     - at most 50 us
-     - not run
-     - not run
-     - 0.9131
-     - 0.9103
-     - extracted op-amp, ci-e65ce7f
-   * - Op-amp input offset sigma, 30 samples (stretch)
-     - at most 0.38 mV
-     - 0.3926
-     - not run
-     - not run
-     - not run
-     - extracted op-amp, ci-e65ce7f
-   * - Op-amp input noise at 100 kHz (stretch)
-     - at most 20 nV/rtHz
-     - 15.4
-     - 12.48
-     - 17.94
-     - 11.7
-     - extracted op-amp, ci-e65ce7f
-   * - Op-amp loop crossover in integrator 1 (stretch)
-     - at least 10 MHz
-     - 13.3
-     - 17.45
-     - 10.88
-     - 20.52
-     - extracted op-amp, ci-e65ce7f
-   * - Op-amp phase margin in integrator 1 (stretch)
-     - at least 62 deg
-     - 83.49
-     - 78.37
-     - 87.96
-     - 91.78
-     - extracted op-amp, ci-e65ce7f
-   * - Loop gain of integrator 2 at 20 kHz (stretch)
-     - at least 35 dB
-     - 36.65
-     - 37.83
-     - 35.55
-     - 39.5
-     - extracted op-amp, ci-e65ce7f
-   * - Bias block and both op-amps (stretch)
-     - at most 225 uA
-     - 218.4
-     - 206.1
-     - 230.4
-     - 220.1
-     - extracted op-amp, ci-e65ce7f
-   * - 4 Cu trim switch at 1.08 and 1.32 V (stretch)
-     - at most 2100 ohm
-     - 162.5
-     - 1602
-     - 63.46
-     - 111.6
-     - extracted op-amp, ci-e65ce7f
-   * - Output noise of the resistors (stretch)
-     - at most 52 uV
-     - 51.92
-     - not run
-     - not run
-     - not run
-     - extracted op-amp, ci-e65ce7f
-   * - Output noise of op-amp 1 (stretch)
-     - at most 38 uV
-     - 28.68
-     - not run
-     - not run
-     - not run
-     - extracted op-amp, ci-e65ce7f
-   * - Output noise of op-amp 2 (stretch)
-     - at most 38 uV
-     - 21.04
-     - not run
-     - not run
-     - not run
-     - extracted op-amp, ci-e65ce7f
-   * - Op-amp phase margin in integrator 1
-     - at least 55 deg
-     - 83.49
-     - 78.37
-     - 87.96
-     - 91.78
-     - extracted, ci-e65ce7f
-   * - N+ to substrate tie, farthest point
-     - at most 20 um
-     - 10.95
-     - 10.95
-     - 10.95
-     - 10.95
-     - layout, ci-e65ce7f
-   * - Gaps under the wide-metal spacing rules
+     - 43.46
+     - 38.39
+     - 44.81
+     - 42.43
+     - extracted, ci-a92f6bd
+   * - Gain margin, op-amp 1 loop
+     - at least 10 dB
+     - 14.23
+     - 13.28
+     - 14.49
+     - 11.29
+     - extracted, ci-a92f6bd
+   * - Gain margin, op-amp 2 loop
+     - at least 10 dB
+     - 13.87
+     - 12.93
+     - 14.13
+     - 10.94
+     - extracted, ci-a92f6bd
+   * - Gain margin, CM loop 1
+     - at least 10 dB
+     - 24.9
+     - 23.62
+     - 25.82
+     - 23.22
+     - extracted, ci-a92f6bd
+   * - Gain margin, CM loop 2
+     - at least 10 dB
+     - 20.32
+     - 18.69
+     - 21.81
+     - 20.8
+     - extracted, ci-a92f6bd
+   * - Loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-e65ce7f
+     - extracted, ci-a92f6bd
+   * - Op-amp bench loops that cross 0 dB more than once
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, ci-a92f6bd
+   * - Q fitted from 1 kHz to 1 MHz
+     - 0.693 to 0.7212
+     - 0.7077
+     - 0.7004
+     - 0.7123
+     - 0.7037
+     - extracted, ci-a92f6bd
+   * - Cutoff with the trim pins open
+     - 235 to 265 kHz
+     - 241.1
+     - not run
+     - not run
+     - not run
+     - extracted, ci-a92f6bd
+   * - Peaking with the trim pins open
+     - at most 0.3 dB
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, ci-a92f6bd
+   * - Supply current added by open trim pins
+     - at most 1 uA
+     - 0.0001
+     - 0
+     - 0.0021
+     - 0.0005
+     - extracted, ci-a92f6bd
+   * - Trim pin pull against a driven pin
+     - at most 50 nA
+     - 33.62
+     - 38.48
+     - 34.55
+     - 36.94
+     - extracted, ci-a92f6bd
+   * - Start-up settling, fast devices at 1.08 V
+     - at most 50 us
+     - not run
+     - not run
+     - 0.9387
+     - 0.9346
+     - extracted, ci-a92f6bd
+   * - Op-amp input offset sigma, 30 samples (stretch)
+     - at most 0.38 mV
+     - 0.3229
+     - not run
+     - not run
+     - not run
+     - extracted, ci-a92f6bd
+   * - Op-amp input offset sigma, ideal resistors, 30 samples (stretch)
+     - at most 0.38 mV
+     - 0.3094
+     - not run
+     - not run
+     - not run
+     - extracted, ci-a92f6bd
+   * - Op-amp input noise at 100 kHz (stretch)
+     - at most 20 nV/rtHz
+     - 15.44
+     - 12.51
+     - 18.03
+     - 11.72
+     - extracted, ci-a92f6bd
+   * - Op-amp loop crossover in integrator 1 (stretch)
+     - at least 10 MHz
+     - 12.42
+     - 16.25
+     - 10.12
+     - 16.94
+     - extracted, ci-a92f6bd
+   * - Op-amp phase margin in integrator 1 (stretch)
+     - at least 62 deg
+     - 79.37
+     - 74.45
+     - 83.11
+     - 88.7
+     - extracted, ci-a92f6bd
+   * - Loop gain of integrator 2 at 20 kHz (stretch)
+     - at least 35 dB
+     - 36.61
+     - 37.79
+     - 35.45
+     - 39.47
+     - extracted, ci-a92f6bd
+   * - Bias block and both op-amps (stretch)
+     - at most 225 uA
+     - 222.5
+     - 209.8
+     - 233.1
+     - 225
+     - extracted, ci-a92f6bd
+   * - 4 Cu trim switch at 1.08 and 1.32 V (stretch)
+     - at most 2100 ohm
+     - 144.9
+     - 1356
+     - 59.39
+     - 102.6
+     - extracted, ci-a92f6bd
+   * - Output noise of the resistors (stretch)
+     - at most 52 uV
+     - 52.98
+     - not run
+     - not run
+     - not run
+     - extracted, ci-a92f6bd
+   * - Output noise of op-amp 1 (stretch)
+     - at most 38 uV
+     - 29.15
+     - not run
+     - not run
+     - not run
+     - extracted, ci-a92f6bd
+   * - Output noise of op-amp 2 (stretch)
+     - at most 38 uV
+     - 21.28
+     - not run
+     - not run
+     - not run
+     - extracted, ci-a92f6bd
+   * - opamp: Op-amp phase margin in integrator 1
+     - at least 55 deg
+     - 80.05
+     - 75.49
+     - 84.23
+     - 90.08
+     - extracted, ci-a92f6bd
+   * - opamp: Op-amp gain margin in integrator 1
+     - at least 10 dB
+     - 15.01
+     - 13.95
+     - 15.21
+     - 11.51
+     - extracted, ci-a92f6bd
+   * - opamp: Loops that cross 0 dB more than once
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, ci-a92f6bd
+   * - opamp: N+ to substrate tie, farthest point
+     - at most 20 um
+     - 10.95
+     - 10.95
+     - 10.95
+     - 10.95
+     - layout, ci-a92f6bd
+   * - opamp: Gaps under the wide-metal spacing rules
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - layout, ci-a92f6bd
+   * - bias: Bias output current error
+     - at most 5 %
+     - 0.2451
+     - 0.5456
+     - 0.9507
+     - 0.5321
+     - extracted, ci-a92f6bd
+   * - bias: N+ to substrate tie, farthest point
+     - at most 20 um
+     - 3.075
+     - 3.075
+     - 3.075
+     - 3.075
+     - layout, ci-a92f6bd
+   * - bias: Gaps under the wide-metal spacing rules
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - layout, ci-a92f6bd
+   * - trimcap: Trim step error against the mean step
+     - at most 10 %
+     - 1.644
+     - 1.821
+     - 1.5
+     - 1.491
+     - extracted, ci-a92f6bd
+   * - trimcap: N+ to substrate tie, farthest point
+     - at most 20 um
+     - 5
+     - 5
+     - 5
+     - 5
+     - layout, ci-a92f6bd
+   * - trimcap: Gaps under the wide-metal spacing rules
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - layout, ci-a92f6bd
+   * - aafnet: R2 over the feedback resistor, ratio error
+     - at most 0.5 %
+     - 4.659e-05
+     - 0.0001805
+     - 0.0002224
+     - 0.0001089
+     - extracted, ci-a92f6bd
+   * - aafnet: Damping over the feedback resistor, ratio error
+     - at most 0.5 %
+     - 0.0006086
+     - 0.001639
+     - 0.0006184
+     - 0.0008803
+     - extracted, ci-a92f6bd
+   * - aafnet: N+ to substrate tie, farthest point
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - layout, ci-a92f6bd
+   * - aafnet: Gaps under the wide-metal spacing rules
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - layout, ci-a92f6bd
 
 .. characteristics: end
 
-Every binding row holds at every corner, and so do the own rows. Two stretch rows, design targets
-that gate nothing, are missed. The op-amp input offset sigma reads 0.393 mV against 0.38 mV;
-its bench holds op-amp 1 in the first integrator's resistor network, so the figure includes that
-network's mismatch, and the filter's offset row holds with half its range to spare. The supply
-current of the bias block and both op-amps reads 230.4 uA at fast_hot against 225 uA, and
-the power row holds at typ. At the crossings (run ``crossings-8caf139``) the supply current reaches
-229.9 uA at ff, 85 C, 1.32 V, the loop gain of integrator 2 at 20 kHz falls to 34.2 dB at ff, 85 C,
-1.08 V and 34.9 dB at tt, 85 C, and the CM loop 2 margin is 54.2 deg at ff, 85 C, 1.32 V against
-its row of 45 deg. Both misses are listed in ``signoff/pending``.
+Every binding row holds at every corner, and so do the own rows and the rows of the four block
+configurations. The tightest binding figures are the cutoff at fast_hot (239.8 kHz, where the trim
+has no lower code left), the phase margin of CM loop 2 at slow_cold (53.8 deg against 45 deg) and
+the gain margin of op-amp 2's loop at fast_cold with the sampling capacitor open (10.9 dB against
+10 dB). Two stretch rows, design targets that gate nothing, are missed. The supply current of the
+bias block and both op-amps reads 233.1 uA at fast_hot against 225 uA, and the power row holds
+with 266.9 uW against 360 uW at typ (design failure notes, 1.22). The resistor share of the output
+noise reads 52.98 uVrms against 52 uVrms, and the noise row holds with 64.1 uVrms against
+100 uVrms (1.20). Both misses are listed in ``signoff/pending``.
 
 The filter has no logic that acts during a run. The trim word is a set of static pins, decoded by
 inverters inside each trim capacitor, so no logic bench, reset test or digital flow applies, and
-the trim is checked through the trim search that every bench runs and through the trimcap bench.
+the trim is checked through the trim search that every trimmed bench runs, through the trimcap
+bench and through the trim-pins-open bench.
 
-The input common-mode range below was measured in run ``icmr-9cd10f9`` (``benches/icmr.sp``,
-extracted op-amp). The input common mode ramps at 1 mV/us, up to the supply and down to ground,
-under a 100 mVpp differential tone at 100 kHz. The range ends where the output common mode leaves
-the input common mode by more than 50 mV or the tone's gain moves by more than 1 dB.
+The input common-mode range below was measured in run ``icmr-a92f6bd`` (``benches/icmr.sp``,
+extracted blocks), and is the same to the millivolt as on the earlier circuit. The input common mode
+ramps at 1 mV/us, up to the supply and down to ground, under a 100 mVpp differential tone at 100
+kHz. The range ends where the output common mode leaves the input common mode by more than 50 mV or
+the tone's gain moves by more than 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -488,13 +673,14 @@ are driven by an ideal source. The outputs sit at the input common mode, as the 
 ``make model`` compiles it to ``build/model/aaf.osdi``.
 
 The command bench ``model`` of ``signoff/aaf.toml`` (``benches/model.py``) takes every parameter
-at the corner it runs. It runs the op-amp deck on the extracted op-amp and reads the DC gain and
+at the corner it runs. It runs the op-amp deck on the extracted blocks, up to its open-loop and
+noise figures, and reads the DC gain and
 gain-bandwidth from a single-pole fit to its open-loop gain (``aafmeas/fit.py``) and the input noise
 density and flicker corner from its ``.noise``. It runs the trimcap deck for the capacitance at each
 code and the resistor deck for the network at the corner's temperature. It then runs the
 transistor cutoff deck, whose shared trim search picks the code, runs the model at that code and
 prints both cutoffs. Nothing is shared between corners or cached. The parameters fitted in run
-``ci-e65ce7f`` are given below.
+``ci-a92f6bd`` are given below.
 
 .. model parameters: begin
 
@@ -502,66 +688,66 @@ prints both cutoffs. Nothing is shared between corners or cached. The parameters
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Parameter, run ci-e65ce7f
+   * - Parameter, run ci-a92f6bd
      - typ
      - slow_cold
      - fast_hot
      - fast_cold
    * - Trim code from the search
-     - 3
-     - 7
+     - 2
+     - 6
      - 0
      - 0
    * - Op-amp DC gain (dB)
-     - 59.0
-     - 59.1
      - 58.9
+     - 59.1
+     - 58.8
      - 64.1
    * - Op-amp gain-bandwidth (MHz)
-     - 16.55
-     - 21.70
-     - 13.42
-     - 19.74
+     - 16.46
+     - 21.58
+     - 13.25
+     - 19.65
    * - Op-amp input noise, white (nV/rtHz)
      - 15.4
      - 12.5
-     - 17.9
+     - 18.0
      - 11.7
    * - Op-amp flicker corner (kHz)
-     - 24.8
+     - 24.7
      - 26.3
-     - 23.7
+     - 23.5
      - 25.0
    * - Fixed capacitance (pF)
-     - 7.411
-     - 6.673
-     - 8.150
-     - 8.146
+     - 7.519
+     - 6.780
+     - 8.258
+     - 8.254
    * - Bit 0 capacitance (pF)
-     - 0.5294
-     - 0.4766
-     - 0.5821
-     - 0.5819
+     - 0.5236
+     - 0.4709
+     - 0.5764
+     - 0.5761
    * - Bit 1 capacitance (pF)
-     - 1.0587
-     - 0.9532
-     - 1.1643
-     - 1.1637
+     - 1.0464
+     - 0.9409
+     - 1.1519
+     - 1.1514
    * - Bit 2 capacitance (pF)
-     - 2.1174
-     - 1.9064
-     - 2.3285
-     - 2.3274
+     - 2.0937
+     - 1.8828
+     - 2.3048
+     - 2.3037
    * - Input resistor, on chip (kohm)
      - 49.00
      - 43.68
      - 54.50
      - 53.38
    * - Damping resistor (kohm)
-     - 50.00
-     - 44.57
-     - 55.61
-     - 54.47
+     - 48.10
+     - 42.88
+     - 53.50
+     - 52.40
    * - Output feedback resistor (kohm)
      - 50.00
      - 44.57
@@ -573,79 +759,87 @@ prints both cutoffs. Nothing is shared between corners or cached. The parameters
      - 111.22
      - 108.94
    * - Model cutoff (kHz)
-     - 251.00
-     - 252.71
-     - 249.47
-     - 254.58
+     - 253.83
+     - 253.39
+     - 237.13
+     - 241.68
    * - Transistor cutoff (kHz)
-     - 253.12
-     - 254.25
-     - 252.14
-     - 256.56
+     - 256.04
+     - 255.15
+     - 239.78
+     - 243.83
    * - Model against transistors (%)
-     - -0.84
-     - -0.60
-     - -1.06
-     - -0.77
+     - -0.86
+     - -0.69
+     - -1.11
+     - -0.88
    * - Model attenuation at 2 MHz (dB)
-     - 36.7
-     - 36.4
-     - 37.0
-     - 36.4
+     - 35.9
+     - 35.7
+     - 37.2
+     - 36.6
 
 .. model parameters: end
 
-The planted fault ``trim_bit2_on_trim1`` drives the bit 2 switches of every trim capacitor from
-trim1. The trimcap deck then finds bit 1 worth 6 Cu and bit 2 nothing, the fitted capacitance
-carries that into the model, and the own row model_fc fails at typ, where no code lands near 250
-kHz. A model bench run at typ on a copy of tree 4a5935c with the patch applied gave 213.1 kHz with
-code 6, the transistors 214.5 kHz. In run ``ci-e65ce7f`` signoff applied the patch itself and
-model_fc failed at typ with 213.1 kHz (codes 0 to 7 reach 14, 15, 20 and 21 Cu only), so the fault
-was caught.
+The planted faults are patches to the layout scripts, which signoff applies to a copy of the
+project before it rebuilds the layout and extracts it. Each was caught in run ``ci-a92f6bd``.
+
+- ``trim_bit2_on_trim1`` joins the input of the bit 2 driver of the trim capacitor to trim1. The
+  trimcap deck then finds bit 1 worth 6 Cu and bit 2 nothing, the fitted capacitance carries that
+  into the model, and the own row model_fc fails at typ with 270.6 kHz, where no code lands near
+  250 kHz.
+- ``damping_crossed`` draws the damping resistors to the opposite summing nodes, which puts both
+  poles in the right half-plane. The row function_typ fails with 7.4 dB against 20 dB.
+- ``r2_halved_recentred`` draws R2 as one unit a side and enlarges the capacitor unit by 1.8, so
+  the cutoff stays near 250 kHz at Q near 1. The row peaking fails with 1.16 to 1.24 dB.
+- ``miller_via_unsigned`` (``signoff/opamp.toml``) and ``trimcap_unit_wrong_group``
+  (``signoff/trimcap.toml``, one 2 Cu unit's plate strapped to the 4 Cu group) fail LVS.
 
 6. Typical curves
 =================
 
-The transistor curves are drawn by ``doc/plots.py`` from the data files of run ``ci-e65ce7f``, and
+The transistor curves are drawn by ``doc/plots.py`` from the data files of run ``ci-a92f6bd``, and
 the response over codes from the typ model parameters of the same run.
 
 .. figure:: figures/response.png
 
-   Differential response after trim at each corner, extracted op-amp, run ``ci-e65ce7f``.
+   Differential response after trim at each corner, extracted blocks, run ``ci-a92f6bd``.
 
 .. figure:: figures/response_codes.png
 
-   Response at every code at typ, model with the parameters of run ``ci-e65ce7f``.
+   Response at every code at typ, model with the parameters of run ``ci-a92f6bd``.
 
 .. figure:: figures/model_noise.png
 
-   Output noise density at typ, model against the extracted op-amp's ``.noise``, run
-   ``model-spectra-4a5935c-dirty``.
+   Output noise density at typ, model against the extracted blocks' ``.noise``, run
+   ``model-spectra-29bf352-dirty``.
 
 .. figure:: figures/model_stopband.png
 
-   Response to 20 MHz at typ, model against the extracted op-amp, run
-   ``model-spectra-4a5935c-dirty``. Above 2 MHz the model attenuates up to 5.5 dB more.
+   Response to 20 MHz at typ, model against the extracted blocks, run
+   ``model-spectra-29bf352-dirty``. Above 2 MHz the model attenuates up to 5.5 dB more.
 
 .. figure:: figures/thd_spectrum.png
 
-   Output spectrum of a 0.8 Vppd 20 kHz output at slow_cold, extracted op-amp, run ``ci-e65ce7f``.
+   Output spectrum of a 0.8 Vppd 20 kHz output at slow_cold, extracted blocks, run ``ci-a92f6bd``.
 
 .. figure:: figures/thd_sweep.png
 
-   THD against output amplitude at 5 to 100 kHz, slow_cold, extracted op-amp, run
-   ``thd-sweep-669bd20-dirty``. THD stays below -90 dBc up to 1.2 Vppd at every tone.
+   THD against output amplitude at 5 to 100 kHz, slow_cold, extracted blocks, run
+   ``thd-sweep-29bf352``. THD stays below -89 dBc up to 1.2 Vppd at every tone, highest at
+   1.2 Vppd and 100 kHz.
 
 .. figure:: figures/two_tone.png
 
-   Two-tone transient at typ, 0.2 V differential at 20 kHz and at 1 MHz, extracted op-amp, run
-   ``ci-e65ce7f``.
+   Two-tone transient at typ, 0.2 V differential at 20 kHz and at 1 MHz, extracted blocks, run
+   ``ci-a92f6bd``.
 
 7. Error budgets
 ================
 
 The cutoff, offset and noise budgets below split each figure into its shares. Every share names
-the run or the model it comes from, and the design targets are those of the plan.
+the run or the model it comes from, and the design targets are those of the plan. Shares from runs
+on the earlier circuit (section 1) are marked so, and were not run again.
 
 The cutoff shares are given against 250 kHz. The trim step is the residual that the search leaves at
 27 C and 1.2 V, and the other shares move the cutoff from there at a fixed code.
@@ -660,35 +854,39 @@ The cutoff shares are given against 250 kHz. The trim step is the residual that 
      - Source
    * - Trim step
      - up to 3.6 %
-     - +0.4 % (typ), +0.1 % (slow_cold), +0.9 % (fast_hot, fast_cold) on the model; +1.2, +0.9
-       and +1.8 % on the transistors
-     - model, run ``trim-table-4a5935c-dirty``; extracted op-amp, trim search of run
-       ``budget-4a5935c``
+     - +2.4 % (typ), +2.1 % (slow_cold), -4.1 % (fast_hot), -2.5 % (fast_cold) on the transistors
+       after trim, at each corner's temperature and supply; fast_hot and fast_cold sit at the end
+       code
+     - extracted blocks, row cutoff of run ``ci-a92f6bd``
    * - Temperature, -40 to 85 C
      - +-1.1 %
-     - +0.8 % at -40 C and -1.0 % at 85 C (typ, code 3)
-     - extracted op-amp, run ``budget-4a5935c``; the model gives +0.9 and -1.2 %
+     - +0.8 % at -40 C and -0.9 % at 85 C (typ, code 2)
+     - extracted blocks, transistor cutoffs of run ``trim-table-29bf352``; the model gives +0.9 and
+       -1.1 %
    * - Supply, 1.08 to 1.32 V
      -
      - -0.05 % at 1.08 V, +0.04 % at 1.32 V (typ)
-     - extracted op-amp, run ``budget-4a5935c``
+     - earlier circuit, extracted op-amp, run ``budget-4a5935c``
    * - Op-amp gain-bandwidth
      - +1 %, absorbed by the trim
      - +0.51 % (typ), +0.31 % (slow_cold), +0.65 % (fast_hot), +0.53 % (fast_cold)
-     - model with the fitted op-amps against ideal ones, parameters of run ``ci-e65ce7f``
+     - earlier circuit, model with the fitted op-amps against ideal ones, parameters of run
+       ``ci-e65ce7f``
    * - Extraction of the op-amp
      -
      - +0.03 to +0.05 % at every corner
-     - extracted op-amp in run ``ci-e65ce7f`` against the schematic op-amp in run ``budget-4a5935c``
+     - earlier circuit, extracted op-amp in run ``ci-e65ce7f`` against the schematic op-amp in run
+       ``budget-4a5935c``
    * - Switch resistance
      - 0.3 %
      - below 0.1 %
-     - analysis: the 4 Cu group's 1.6 kohm (slow_cold, 1.08 V, run ``ci-e65ce7f``) gives a loss
-       tangent of omega R C4 (C4 / C) = 0.0009 at 250 kHz, which moves the cutoff by far less
+     - analysis: the 4 Cu group's 1.36 kohm (slow_cold, 1.08 V, row trim_switch of run
+       ``ci-a92f6bd``) gives a loss tangent of omega R C4 (C4 / C) = 0.0008 at 250 kHz, which moves
+       the cutoff by far less
 
-The transistor cutoff lies 0.6 to 1.1 % above the model's at every corner and temperature (trim
-table). The model holds the fitted op-amps, resistors and capacitors but not the summing-node and
-output parasitics of the transistor filter, and the row model_cutoff allows 3 %.
+The transistor cutoff lies 0.69 to 1.11 % above the model's at the four corners (row model_cutoff of
+run ``ci-a92f6bd``). The model holds the fitted op-amps, resistors and capacitors but not the
+summing-node and output parasitics of the transistor filter, and the row model_cutoff allows 3 %.
 
 The output offset is 3 Vos1 - Vos2 to first order, so op-amp 1 reaches the output with a noise gain
 of 3 and op-amp 2 with 1. The resistors carry no DC current, because the summing nodes, the inputs
@@ -703,14 +901,15 @@ and the outputs all sit at the common mode, so their mismatch reaches the output
      - Design target (sigma)
      - Figure (sigma)
      - Source
-   * - Op-amp 1, gain 3
+      * - Op-amp 1, gain 3
      - 1.14 mV
-     - 3 x 0.393 mV = 1.18 mV
-     - extracted op-amp, row opamp_offset_sigma of run ``ci-e65ce7f`` (it holds the first
-       integrator's resistor mismatch too)
+     - 3 x 0.323 mV = 0.97 mV
+     - extracted blocks, row opamp_offset_sigma of run ``ci-a92f6bd``, which holds the first
+       integrator's resistor mismatch too (the op-amp alone reads 0.309 mV, row
+       opamp_offset_alone_sigma)
    * - Op-amp 2, gain 1
      - 0.38 mV
-     - 0.393 mV, taken equal to op-amp 1's
+     - 0.323 mV, taken equal to op-amp 1's
      - as above
    * - Resistors
      -
@@ -718,15 +917,15 @@ and the outputs all sit at the common mode, so their mismatch reaches the output
      - analysis: 0.05 % unit spread times the 2 mV common-mode error
    * - Sum in power
      - 1.20 mV (4.0 mV at 3 sigma with the estimate's spread)
-     - 1.24 mV; 1.227 mV over 1,000 model samples
-     - analysis; model, run ``model-offset-4a5935c-dirty``
+     - 1.02 mV; 1.025 mV over 1,000 model samples
+     - analysis; model, run ``model-offset-29bf352``
    * - Filter, 30 samples
      - 2.5 mV (7.5 mV row at 3 sigma)
-     - 1.03 mV at typ
-     - extracted op-amp, row offset of run ``ci-e65ce7f``
+     - 1.025 mV at typ
+     - extracted blocks, row offset of run ``ci-a92f6bd``
 
 The output noise at typ splits as follows. The shares are the figures of the noise bench of run
-``ci-e65ce7f`` (rows noise_resistors, noise_op1 and noise_op2), summed from the individual noise
+``ci-a92f6bd`` (rows noise_resistors, noise_op1 and noise_op2), summed from the individual noise
 sources of the integrated ``.noise`` plot. They add in power to the total, and the rest is the bias
 block and the trim switches.
 
@@ -735,28 +934,28 @@ block and the trim switches.
 
    * - Source
      - Budget (uVrms)
-     - Extracted op-amp (uVrms)
-     - Model, run ``model-spectra-4a5935c-dirty`` (uVrms)
+     - Extracted blocks (uVrms)
+     - Model, run ``model-spectra-29bf352-dirty`` (uVrms)
    * - Resistors, including the 1 kohm source
      - 52
-     - 51.9
-     - 51.7
+     - 52.98
+     - 52.7
    * - Op-amp 1
      - 54 for both op-amps
-     - 28.7
-     - 30.2
+     - 29.15
+     - 30.7
    * - Op-amp 2
      -
-     - 21.0
-     - 20.4
+     - 21.28
+     - 20.6
    * - Bias and trim switches
      -
-     - 1.0
+     - 0.84
      - not modelled
    * - Total
      - 75 (row 100)
-     - 62.9
-     - 63.2
+     - 64.11
+     - 64.4
 
 8. Trim
 =======
@@ -766,17 +965,21 @@ C(code) = Cu (14 + code) runs from 7.41 to 11.12 pF at typ. A switched unit is c
 of 44 um on the op-amp input side with an NMOS of 4 um in parallel, which holds the switch at
 1.32 V, and a small transmission gate ties the free plate of an open unit to the op-amp output. The
 trim search in ``benches/trim.inc`` keeps the code whose -3 dB point at 27 C and 1.2 V lies nearest
-to 250 kHz. At the passive corners the search uses the end codes: code 7 where rppd and cap_cmim
-are both low (bcs, slow_cold) and code 0 where both are high (wcs, fast_hot and fast_cold). No code
-is left beyond them, so a process spread past the kit's bcs and wcs corners cannot be trimmed back
-into the cutoff row. The trim pins default to code 3 when left open (section 2). The trim table
-record gives the model's cutoff at every code, corner and temperature
-against the transistors at the searched code. The residual there stays within +1.83 % and -1.11 %
-of 250 kHz, and the model lies 0.60 to 1.06 % below the transistors.
+to 250 kHz. In run ``ci-a92f6bd`` it chose code 2 at typ, 6 at slow_cold (rppd and cap_cmim both
+low, bcs) and 0 at fast_hot and fast_cold (both high, wcs). The wcs corners thus use the end code,
+with no spare code beyond it, and fast_hot lands at 239.8 kHz, 2 % above the lower edge of the
+cutoff row. A process spread past the kit's wcs corners cannot be trimmed back into the row, while
+bcs keeps one code in hand. The trim pins default to code 3 when left open (section 2). The trim
+table record (run ``trim-table-29bf352``) gives the model's cutoff at every code, corner and
+temperature against the transistors at the searched code. The residual at the chosen code runs from
++2.43 % (typ, -40 C) to -5.15 % (fast_hot and fast_cold, 85 C), and the model lies 0.69 to 1.11 %
+below the transistors. The trim range, (14 + 7) / 14 = 1.5, only just spans the 1.49 between the
+bcs and wcs corners at code 0, so it cannot leave a spare code at both ends (design failure notes,
+1.23).
 
 .. figure:: figures/trim_table.png
 
-   Model cutoff against code at each corner, 27 C, run ``trim-table-4a5935c-dirty``.
+   Model cutoff against code at each corner, 27 C, run ``trim-table-29bf352``.
 
 9. Layout
 =========
@@ -822,7 +1025,7 @@ metal in each block's top cell. The blocks and their sizes are listed below. The
        both ends, and the p and n units of the CM-sense strings taking turns
 
 The areas are those that the block configurations printed (``signoff/bias.toml``,
-``signoff/trimcap.toml``, ``signoff/aafnet.toml``, ``signoff/opamp.toml``) in run RUN_NAME. In
+``signoff/trimcap.toml``, ``signoff/aafnet.toml``, ``signoff/opamp.toml``) in run ``ci-a92f6bd``. In
 that run every block passed DRC with no error, LVS with a match and its own layout rules, and its
 capacitance-only extraction is the block in every filter bench. LVS does not compare resistor
 bodies, so the network's values are shown by the resistors bench on the extracted network (rows
@@ -847,11 +1050,11 @@ r2_ratio and damping_ratio, at most 0.5 % off their design ratios).
 10. Operating-point survey
 ==========================
 
-Run SURVEY_RUN printed the saturation margin (VDS less VDsat) of every MOS device at every corner,
-on the schematic. Every judged device is saturated at every corner. The devices that keep less than
-50 mV at some corner are listed below, and no row moves with them. The trim switches and ties, the
-trim drivers, the op-amp's start-up devices and the trim pin pulls work at a rail or in triode and
-are not judged.
+Run ``survey-a92f6bd`` printed the saturation margin (VDS less VDsat) of every MOS device at every
+corner, on the schematic. Every judged device is saturated at every corner. The devices that keep
+less than 50 mV at some corner are listed below, and no row moves with them. The trim switches and
+ties, the trim drivers, the op-amp's start-up devices and the trim pin pulls work at a rail or in
+triode and are not judged.
 
 .. list-table::
    :header-rows: 1

@@ -163,8 +163,8 @@ A third reading took the drawn op-amp, the model, the stability bench, the fault
 with runs at points that the sign-off does not visit: the crossings of the ranges, a switched
 sampling load, slow supply ramps, a trim code stepped while running, unequal source resistors,
 shorted outputs, a missing bias and a floating trim pin. Its findings T1 to T7 are below, in the
-same form as above. The figures under "Covered by" are those of run RUN_NAME, with all four leaf
-blocks drawn and extracted.
+same form as above. The figures under "Covered by" are those of run ``ci-a92f6bd``, with all four
+leaf blocks drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,8 @@ blocks drawn and extracted.
        centre code, which keeps the typical filter in the cutoff row. Each pull is a long starved
        copy of a mirror unit and draws 34 to 38 nA against a driven pin.
      - Bench ``benches/trimopen.sp``, read at the end of a transient from 0 V. Own rows
-       trimopen_cutoff (typ), trimopen_peaking, trimopen_current and trim_pull at every corner.
+       trimopen_cutoff (typ), trimopen_peaking, trimopen_current and trim_pull at every corner:
+       241.1 kHz at typ, no peaking, 0.002 uA added, 38.5 nA at worst.
    * - T3
      - No row held a gain margin. Op-amp 1's loop kept 8.8 dB at fast_cold, and extra output or
        nulling-node capacitance costs gain margin before phase margin.
@@ -197,7 +198,8 @@ blocks drawn and extracted.
      - Gain margins of all four loops in the stability bench. The nulling resistor is 3.45 kohm
        instead of 4.2 kohm (design failure notes, 1.18), and the op-amp is redrawn.
      - Own rows gm_dm1, gm_dm2, gm_cm1 and gm_cm2 (at least 10 dB, sampling capacitor on and
-       open) and opamp_gm in ``signoff/opamp.toml``.
+       open) and opamp_gm in ``signoff/opamp.toml``: 10.94 dB at worst (op-amp 2, fast_cold,
+       capacitor open).
    * - T4
      - The two loop benches read the crossover at different 0 dB crossings.
      - low
@@ -211,8 +213,8 @@ blocks drawn and extracted.
      - medium
      - A second-order fit in the cutoff bench's post-processing. The damping resistor is 48.1 kohm
        instead of 50 kohm to allow for what raises Q (design failure notes, 1.19).
-     - Own row butterworth_q (0.6930 to 0.7212) at every corner, and the fit's tests in
-       ``tests/test_cutoff.py``.
+     - Own row butterworth_q (0.6930 to 0.7212) at every corner, 0.7004 to 0.7123, and the fit's
+       tests in ``tests/test_cutoff.py``.
    * - T6
      - Behaviour outside the stated use was not written down.
      - low

@@ -10,12 +10,12 @@ Each entry records a design step that failed in simulation, its cause and the fi
 1.1 Trim switch four times too narrow
 -------------------------------------
 
-The first estimate of 30 to 35 um for the 4 Cu switch left about 8 kohm at ss, 1.08 V and -40 C
-once the 50 mV threshold allowance was applied, against the 2.1 kohm limit. At that corner the PMOS
-with its bulk at vdd sits at threshold, and a 10 um device measured 7.9 kohm with its gate at 0 V and
-31.8 kohm with it at 50 mV. The switch of one Cu unit is now 44 um in eight 5.5 um fingers, 176 um for
-the 4 Cu group, which gives 1.63 kohm with the allowance and 428 ohm without it (trimcap testbench at
-slow_cold).
+The first estimate of 30 to 35 um for the 4 Cu switch left about 8 kohm at ss, 1.08 V and -40 C once
+the 50 mV threshold allowance was applied, against the 2.1 kohm limit. At that corner the PMOS with
+its bulk at vdd sits at threshold, and a 10 um device measured 7.9 kohm with its gate at 0 V and
+31.8 kohm with it at 50 mV. The switch of one Cu unit is now 44 um in eight 5.5 um fingers, 176 um
+for the 4 Cu group, which gives 1.63 kohm with the allowance and 428 ohm without it (trimcap
+testbench at slow_cold).
 
 1.2 Narrow switch fingers do not scale with width
 -------------------------------------------------
@@ -162,11 +162,11 @@ budget, where the op-amp alone had given 0.32 to 0.34 mV. The filter's offset ro
 3.36 mV against 7.5 mV.
 
 The bench now also holds a second op-amp in a copy of the same network built from ideal resistors,
-which gives the op-amp's share alone. With all four blocks extracted (sign-off run of tree 1e1c2e8
-with the changes of notes 1.18 to 1.21) the op-amp in the drawn network reads 0.323 mV and the
-op-amp alone 0.309 mV, so the resistors add about 0.09 mV in power. The second op-amp draws its own
-mismatch samples, and the sigma of 30 samples spreads by about 13 %, so the split is an estimate.
-Both figures are under the 0.38 mV budget, and the stretch row is met.
+which gives the op-amp's share alone. With all four blocks extracted (run ``ci-a92f6bd``) the op-amp
+in the drawn network reads 0.323 mV and the op-amp alone 0.309 mV, so the resistors add about 0.09
+mV in power. The second op-amp draws its own mismatch samples, and the sigma of 30 samples spreads
+by about 13 %, so the split is an estimate. Both figures are under the 0.38 mV budget, and the
+stretch row is met.
 
 1.15 Supply current above its 225 uA target at fast_hot
 -------------------------------------------------------
@@ -220,13 +220,13 @@ refused. Weights of rounding size are now set to zero.
 With gain-margin figures in the stability bench, the differential loops read 9.5 to 9.7 dB at
 fast_cold with the sampling capacitor open (extracted op-amp, schematic blocks, tree 1e1c2e8 with
 the new bench). The nulling resistor of 4.2 kohm sets the Miller zero low enough that the loop gain
-levels off above the crossover, so the loop is still near unity gain where its phase passes
--180 deg at 80 to 90 MHz. A 3.2 kohm resistor (12 um) cleared the gain margin but left op-amp 2's
-phase margin at 59.6 deg at slow_cold. The 3.45 kohm resistor (13 um) is kept. The sign-off run of
-tree 1e1c2e8 with the four blocks drawn gives 11.29 dB for op-amp 1 and 10.94 dB for op-amp 2
-(fast_cold, sampling capacitor open), 18.7 dB or more for the common-mode loops, and 62.2 deg for
-op-amp 2's phase margin at slow_cold. The op-amp was redrawn, and ``signoff/opamp.toml`` passes with
-11.51 dB.
+levels off above the crossover, so the loop is still near unity gain where its phase passes -180 deg
+at 80 to 90 MHz. A 3.2 kohm resistor (12 um) cleared the gain margin but left op-amp 2's phase
+margin at 59.6 deg at slow_cold. The 3.45 kohm resistor (13 um) is kept. Run ``ci-a92f6bd``, with
+the four blocks drawn, gives 11.29 dB for op-amp 1 and 10.94 dB for op-amp 2 (fast_cold, sampling
+capacitor open), 18.7 dB or more for the common-mode loops, and 62.2 deg for op-amp 2's phase margin
+at slow_cold. The op-amp was redrawn, and ``signoff/opamp.toml`` passes in the same run with 11.51
+dB.
 
 1.19 Q of 0.735 against 0.7071
 -------------------------------
@@ -237,43 +237,56 @@ extracted op-amp, tree 1e1c2e8 with the fit). The finite gain-bandwidth and exce
 op-amps and the capacitance at the summing nodes add phase lead to the loop of the two integrators,
 which raises Q over its ideal Rd / sqrt(Rfb R2). The damping resistor is now 48.1 kohm instead of
 50 kohm (the unit's serpentine with legs of 60.035 um), 3.8 % low, which centres the corners on
-0.7071. The sign-off run with the four blocks drawn gives 0.7004 to 0.7123.
+0.7071. Run ``ci-a92f6bd``, with the four blocks drawn, gives 0.7004 to 0.7123.
 
 1.20 Resistor noise share above 52 uVrms
 -----------------------------------------
 
-The resistor share of the output noise reads 52.98 uVrms at typ against its 52 uVrms target, up
-from 51.9 uVrms in run ``ci-e65ce7f``. Two changes came together: the network is now extracted
-from its layout, and the damping resistor of note 1.19 is 3.8 % lower, which raises its noise
-current by about 1.9 %. The extracted netlist renumbers its devices, so the noise bench cannot split
-the share by resistor, and the two causes are not separated. The total of 64.1 uVrms holds the
-100 uVrms row. The stretch row is listed in ``signoff/pending``.
+The resistor share of the output noise reads 52.98 uVrms at typ (run ``ci-a92f6bd``) against its 52
+uVrms target, up from 51.9 uVrms in run ``ci-e65ce7f``. Two changes came together: the network is
+now extracted from its layout, and the damping resistor of note 1.19 is 3.8 % lower, which raises
+its noise current by about 1.9 %. The extracted netlist renumbers its devices, so the noise bench
+cannot split the share by resistor, and the two causes are not separated. The total of 64.1 uVrms
+holds the 100 uVrms row. The stretch row is listed in ``signoff/pending``.
 
 1.21 Bias block cascode, third attempt
 --------------------------------------
 
 The bias block was reworked before it was drawn, with a separate bias branch for the PMOS cascodes.
 The input unit xmni is a plain diode, and a diode of the cascode's size on top of it (xmnic) sets
-the NMOS cascode gate at pin ibias, so the turnaround unit under its cascode sees the diode's VGS
-as its VDS and copies it without the DIBL error of note 1.16. A unit sink pulls its current through
-a 38 kohm drop and a diode of the PMOS cascode's size, which sets the PMOS cascode gate. The PMOS
+the NMOS cascode gate at pin ibias, so the turnaround unit under its cascode sees the diode's VGS as
+its VDS and copies it without the DIBL error of note 1.16. A unit sink pulls its current through a
+38 kohm drop and a diode of the PMOS cascode's size, which sets the PMOS cascode gate. The PMOS
 units are 8/2 um, narrow enough that their VSG exceeds the two VDsat of unit and cascode at
-fast_hot. The operating-point survey (tree 1e1c2e8 with the rework, schematic) shows every device of
-the bias block in saturation at every corner. Those under 50 mV are xmpt, xmp1 and xmp2 with
-19.5 mV at slow_cold (38.6 to 40.1 mV at typ) and the cascode xmptc with 29.9 mV at fast_hot. The
-op-amps' bias sinks xmbp and xmbn keep 39.8 mV at slow_cold. Both outputs stay within 0.95 % of
-5 uA at every corner (``signoff/bias.toml``), and the extra branch carries 5.1 to 6.2 uA. The item
-is closed.
+fast_hot. The operating-point survey (run ``survey-a92f6bd``, schematic) shows every device of the
+bias block in saturation at every corner. Those under 50 mV are xmpt, xmp1 and xmp2 with 19.5 mV at
+slow_cold (38.6 to 40.1 mV at typ) and the cascode xmptc with 29.9 mV at fast_hot. The op-amps' bias
+sinks xmbp and xmbn keep 39.8 mV at slow_cold. Both outputs stay within 0.95 % of 5 uA at every
+corner (``signoff/bias.toml`` in run ``ci-a92f6bd``), and the extra branch carries 5.1 to 6.2 uA.
+The item is closed.
 
 1.22 Supply current at fast_hot, third look
 -------------------------------------------
 
-With the cascode bias branch of note 1.21 the bias block and both op-amps draw 209.8 uA at
-slow_cold and 233.1 uA at fast_hot against the 225 uA target (sign-off run with the four blocks
-drawn). Every current is a copy of the 5 uA reference, so the spread over the corners comes from
-mirror errors. At fast_hot the target needs 8 uA (3.5 %) less. Running the cascode bias branch at a
-quarter of a unit would save about 4.6 uA, and the rest must come from the op-amps, whose loop
-crossover in integrator 1 (stretch row opamp_gbw) keeps only 1.2 % over its 10 MHz at fast_hot and
-falls about in proportion to their current. The two targets cannot both be met with this op-amp, so
-the current target is given up in favour of the crossover. The power row holds with 266.9 uW
-against 360 uW at typ, and the stretch row stays in ``signoff/pending``.
+With the cascode bias branch of note 1.21 the bias block and both op-amps draw 209.8 uA at slow_cold
+and 233.1 uA at fast_hot against the 225 uA target (run ``ci-a92f6bd``). Every current is a copy of
+the 5 uA reference, so the spread over the corners comes from mirror errors. At fast_hot the target
+needs 8 uA (3.5 %) less. Running the cascode bias branch at a quarter of a unit would save about 4.6
+uA, and the rest must come from the op-amps, whose loop crossover in integrator 1 (stretch row
+opamp_gbw) keeps only 1.2 % over its 10 MHz at fast_hot and falls about in proportion to their
+current. The two targets cannot both be met with this op-amp, so the current target is given up in
+favour of the crossover. The power row holds with 266.9 uW against 360 uW at typ, and the stretch
+row stays in ``signoff/pending``.
+
+1.23 Trim range used up at the wcs corners
+------------------------------------------
+
+With the damping resistor of note 1.19 the -3 dB point falls by about 3.5 % at every code, so the
+search now chooses code 2 at typ, 6 at slow_cold and the end code 0 at fast_hot and fast_cold. At
+27 C the model reads 239.6 kHz there, 4.15 % under 250 kHz, against the 3.6 % trim step of the
+cutoff budget, and the transistors read 239.8 kHz at fast_hot (85 C) against the 235 kHz edge of
+the cutoff row (trim table record, run ``trim-table-29bf352``; run ``ci-a92f6bd``). The trim range
+of (14 + 7) / 14 = 1.5 only just spans the 1.49 between the bcs and wcs corners at code 0, so a
+smaller capacitor unit would move the shortfall to the bcs end instead of removing it. The fix is a
+wider range, a fourth bit or fewer fixed units, in a redrawn trim capacitor. It is not made yet:
+every binding row holds, and the item is listed in ``signoff/pending``.

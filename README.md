@@ -7,11 +7,13 @@ microcontroller's SAR ADC, on IHP SG13G2 (sg13_lv MOS, rppd resistors, cap_cmim 
 corner, holds the cutoff. The filter is a ladder-to-integrator synthesis of a singly terminated LC
 prototype. Two fully differential integrators share one op-amp cell, and crossed wires take the
 place of sign inversion. A Verilog-A model of the filter (`model/aaf.va`) takes its parameters from
-the block testbenches at each corner and matches the extracted filter's cutoff within 1.1 %.
+the block testbenches at each corner and matches the extracted filter's cutoff within 1.1 %. A
+fourth-order version, `aaf4`, from a doubly terminated prototype, is specified with its own locked
+limits (`signoff/aaf4.limits.toml`) and is not built yet; it stands in `signoff/pending`.
 
 ```
               ┌───────────── R1 50k, output feedback (straight) ─────────────┐
-              │     ┌── R1 50k, damping (straight) ──┐                       │
+              │     ┌─ Rd 48.1k, damping (straight) ─┐                       │
               ▼     ▼                                │                       │
  inp, inn ── R1 49k ╳ ──► integrator 1 ──────── v1 ──┴── ╳ R2 100k ──► integrator 2 ──┬── outp, outn
  (1k source)             op-amp 1, 2 trimcaps                       op-amp 2, 2 trimcaps   2 pF each
@@ -22,67 +24,97 @@ the block testbenches at each corner and matches the extracted filter's cutoff w
 
 Integrator 1 sums the input (crossed), its own output through the damping resistor and the filter
 output (both straight). Integrator 2 integrates V1 (crossed). The common-mode reference of both
-op-amps is the input common mode, sensed by two 500 kohm resistors.
+op-amps is the input common mode, sensed by two 500 kohm resistors. The damping resistor sits 3.8 %
+under 50 kohm, so that the op-amps' finite bandwidth and the summing-node parasitics, which raise Q,
+leave the drawn filter at Q = 0.7071 in the middle of its corners. Each trim pin has a weak pull to
+code 3, the centre code, so that an open pin has a defined level.
 
 ## Results
 
-The table gives every row of the specification, the project's own rows and the stretch rows with
-the figure of run `ci-e65ce7f`: `.ci/run` on a clean clone of commit e65ce7f with an empty HOME,
-2026-12-24, 1313 s on 8 cores, which ran `signoff run signoff/aaf.toml` and `signoff run
-signoff/opamp.toml`, both ending in SIGNOFF PASS. In every filter bench the op-amp is the one
-**extracted** from its drawn layout (Magic, capacitance only), and the bias block, the trim
-capacitors and the resistor network are **schematic** netlists with junction areas and estimated
-wire loads. **model** figures come from the Verilog-A model with the parameters that the model bench
-fitted at the same corner in the same run. Each figure is the worst over the four corners (typ,
-slow_cold, fast_hot, fast_cold) or over the corners that its row names, and the offset and CMRR
-rows take 30 fixed-seed mismatch samples at each corner.
+The table gives every row of the specification, the project's own rows, the rows of the four block
+configurations and the stretch rows, with the figure of run `ci-a92f6bd`: `.ci/run` on a clean clone
+of commit a92f6bd in a fresh virtual environment with an empty HOME, 2026-12-24, 1346 s on 8 cores
+with design-aid runs beside it, which ran `signoff run` on `signoff/aaf.toml`, `signoff/opamp.toml`,
+`signoff/bias.toml`, `signoff/trimcap.toml` and `signoff/aafnet.toml`, each ending in SIGNOFF PASS.
+**extracted** means that all four leaf blocks in the bench (op-amp, bias block, trim capacitors,
+resistor network) are the netlists that Magic extracted from their drawn layouts, capacitance only,
+with estimated loads for the wires between them. **model** figures come from the Verilog-A model
+with the parameters that the model bench fitted at the same corner in the same run, and **layout**
+figures from the project's rule script on the drawn cell. Each figure is the worst over the four
+corners (typ, slow_cold, fast_hot, fast_cold) or over the corners that its row names, and the offset
+and CMRR rows take 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| Cutoff after trim | 235 to 265 kHz | 252.14 to 256.56 kHz | all corners | extracted op-amp, `ci-e65ce7f` |
-| Passband gain at 1 kHz (own row) | within 0.3 dB | -0.050 dB | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Passband peaking (own row) | at most 0.3 dB | 0.040 dB | fast_hot | extracted op-amp, `ci-e65ce7f` |
-| Offset, 3 sigma, untrimmed | within 7.5 mV | 3.36 mV | fast_hot | extracted op-amp, `ci-e65ce7f` |
-| CMRR at 10 kHz, worst sample | at least 45 dB | 75.4 dB | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| THD, 0.8 Vppd, 20 kHz | at most -60 dBc | -103.4 dBc | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Phase margin, op-amp 1 loop | at least 55 deg | 77.3 deg | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Phase margin, op-amp 2 loop | at least 55 deg | 65.8 deg | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Phase margin, CM loop 1 | at least 45 deg | 62.3 deg | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Phase margin, CM loop 2 | at least 45 deg | 55.9 deg | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Phase margin, op-amp 2 loop, sampling capacitor open (own row) | at least 55 deg | 75.9 deg | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Phase margin, CM loop 2, sampling capacitor open (own row) | at least 45 deg | 62.3 deg | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Downward gain margin, CM loop 1 (own row) | at least 20 dB | 35.6 dB | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Downward gain margin, CM loop 2 (own row) | at least 20 dB | 37.8 dB | slow_cold | extracted op-amp, `ci-e65ce7f` |
-| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 62.9 uVrms | typ | extracted op-amp, `ci-e65ce7f` |
-| Supply power | at most 360 uW | 261.9 uW | typ | extracted op-amp, `ci-e65ce7f` |
-| Two-tone rejection, 20 kHz against 1 MHz | at least 20 dB | 24.23 dB | fast_cold | extracted op-amp, `ci-e65ce7f` |
-| Start-up from all nodes at 0 V | at most 50 us | 0.92 us | fast_hot | extracted op-amp, `ci-e65ce7f` |
-| Start-up, fast devices at 1.08 V (own row) | at most 50 us | 0.91 us | fast_hot | extracted op-amp, `ci-e65ce7f` |
-| Model cutoff against the extracted filter | within 3 % | -1.06 % | fast_hot | model against extracted op-amp, `ci-e65ce7f` |
-| Model cutoff at the searched code (own row) | 235 to 265 kHz | 249.47 to 254.58 kHz | all corners | model, `ci-e65ce7f` |
-| Op-amp phase margin, loaded as op-amp 1 (`signoff/opamp.toml`) | at least 55 deg | 78.4 deg | slow_cold | extracted, `ci-e65ce7f` |
-| LU.b tie distance (own rule script) | at most 20 um | 10.95 um | drawn cell | layout, `ci-e65ce7f` |
-| Gaps beside wide metal (own rule script) | 0 | 0 | drawn cell | layout, `ci-e65ce7f` |
-| Stretch: offset at most 4 mV | within 4 mV | 3.36 mV | fast_hot | extracted op-amp, `ci-e65ce7f` |
-| Stretch: attenuation at 2 MHz on the model | at least 34 dB | 36.35 dB | fast_cold | model, `ci-e65ce7f` |
-| Stretch: op-amp input offset sigma | at most 0.38 mV | 0.393 mV (missed) | typ | extracted op-amp, `ci-e65ce7f` |
-| Stretch: supply current, bias block and op-amps | at most 225 uA | 230.4 uA (missed) | fast_hot | extracted op-amp, `ci-e65ce7f` |
+| Cutoff after trim | 235 to 265 kHz | 239.78 to 256.04 kHz | all corners | extracted, `ci-a92f6bd` |
+| Passband gain at 1 kHz (own row) | within 0.3 dB | -0.050 dB | slow_cold | extracted, `ci-a92f6bd` |
+| Passband peaking (own row) | at most 0.3 dB | 0.002 dB | fast_hot | extracted, `ci-a92f6bd` |
+| Q fitted from 1 kHz to 1 MHz (own row) | 0.6930 to 0.7212 | 0.7004 to 0.7123 | all corners | extracted, `ci-a92f6bd` |
+| Offset, 3 sigma, untrimmed | within 7.5 mV | 3.23 mV | fast_hot | extracted, `ci-a92f6bd` |
+| CMRR at 10 kHz, worst sample | at least 45 dB | 73.6 dB | slow_cold | extracted, `ci-a92f6bd` |
+| THD, 0.8 Vppd, 20 kHz | at most -60 dBc | -103.4 dBc | slow_cold | extracted, `ci-a92f6bd` |
+| Phase margin, op-amp 1 loop | at least 55 deg | 73.5 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Phase margin, op-amp 2 loop | at least 55 deg | 62.2 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Phase margin, CM loop 1 | at least 45 deg | 60.0 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Phase margin, CM loop 2 | at least 45 deg | 53.8 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Phase margin, op-amp 2 loop, sampling capacitor open (own row) | at least 55 deg | 72.4 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Phase margin, CM loop 2, sampling capacitor open (own row) | at least 45 deg | 60.1 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Gain margin, op-amp 1 loop, capacitor on and open (own row) | at least 10 dB | 11.29 dB | fast_cold, open | extracted, `ci-a92f6bd` |
+| Gain margin, op-amp 2 loop, capacitor on and open (own row) | at least 10 dB | 10.94 dB | fast_cold, open | extracted, `ci-a92f6bd` |
+| Gain margin, CM loop 1, capacitor on and open (own row) | at least 10 dB | 23.2 dB | fast_cold, open | extracted, `ci-a92f6bd` |
+| Gain margin, CM loop 2, capacitor on and open (own row) | at least 10 dB | 18.7 dB | slow_cold | extracted, `ci-a92f6bd` |
+| Downward gain margin, CM loop 1 (own row) | at least 20 dB | 35.4 dB | slow_cold | extracted, `ci-a92f6bd` |
+| Downward gain margin, CM loop 2 (own row) | at least 20 dB | 38.4 dB | slow_cold | extracted, `ci-a92f6bd` |
+| Loops that cross 0 dB more than once, filter and op-amp bench (own rows) | none | none | all corners | extracted, `ci-a92f6bd` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 64.1 uVrms | typ | extracted, `ci-a92f6bd` |
+| Supply power | at most 360 uW | 266.9 uW | typ | extracted, `ci-a92f6bd` |
+| Two-tone rejection, 20 kHz against 1 MHz | at least 20 dB | 23.59 dB | slow_cold | extracted, `ci-a92f6bd` |
+| Start-up from all nodes at 0 V | at most 50 us | 0.94 us | fast_hot | extracted, `ci-a92f6bd` |
+| Start-up, fast devices at 1.08 V (own row) | at most 50 us | 0.94 us | fast_hot | extracted, `ci-a92f6bd` |
+| Cutoff with the trim pins open (own row) | 235 to 265 kHz | 241.09 kHz | typ | extracted, `ci-a92f6bd` |
+| Peaking with the trim pins open (own row) | at most 0.3 dB | 0.000 dB | all corners | extracted, `ci-a92f6bd` |
+| Supply current added by open trim pins (own row) | at most 1 uA | 0.002 uA | fast_hot | extracted, `ci-a92f6bd` |
+| Trim pin pull against a driven pin (own row) | at most 50 nA | 38.5 nA | slow_cold | extracted, `ci-a92f6bd` |
+| Model cutoff against the extracted filter | within 3 % | -1.11 % | fast_hot | model against extracted, `ci-a92f6bd` |
+| Model cutoff at the searched code (own row) | 235 to 265 kHz | 237.13 to 253.83 kHz | all corners | model, `ci-a92f6bd` |
+| Op-amp phase margin, loaded as op-amp 1 (`opamp.toml`) | at least 55 deg | 75.5 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Op-amp gain margin, loaded as op-amp 1 (`opamp.toml`, own row) | at least 10 dB | 11.51 dB | fast_cold | extracted, `ci-a92f6bd` |
+| Bias output currents against 5 uA (`bias.toml`, own row) | within 5 % | 0.95 % | fast_hot | extracted, `ci-a92f6bd` |
+| Trim step against the mean step (`trimcap.toml`, own row) | within 10 % | 1.82 % | slow_cold | extracted, `ci-a92f6bd` |
+| R2 and damping resistor over the feedback resistor (`aafnet.toml`, own rows) | within 0.5 % of 2 and 0.962 | 0.0016 % | slow_cold | extracted, `ci-a92f6bd` |
+| LU.b tie distance, op-amp, bias, trimcap (own rule script) | at most 20 um | 10.95, 3.08, 5.00 um | drawn cells | layout, `ci-a92f6bd` |
+| N+ areas in the passive network (own rule script) | none | none | drawn cell | layout, `ci-a92f6bd` |
+| Gaps beside wide metal, every block (own rule script) | none | none | drawn cells | layout, `ci-a92f6bd` |
+| Stretch: offset at most 4 mV | within 4 mV | 3.23 mV | fast_hot | extracted, `ci-a92f6bd` |
+| Stretch: attenuation at 2 MHz on the model | at least 34 dB | 35.71 dB | slow_cold | model, `ci-a92f6bd` |
+| Stretch: op-amp input offset sigma, in the drawn network and alone | at most 0.38 mV | 0.323 and 0.309 mV | typ | extracted, `ci-a92f6bd` |
+| Stretch: op-amp input noise at 100 kHz | at most 20 nV/rtHz | 18.0 nV/rtHz | fast_hot | extracted, `ci-a92f6bd` |
+| Stretch: op-amp loop crossover in integrator 1 | at least 10 MHz | 10.12 MHz | fast_hot | extracted, `ci-a92f6bd` |
+| Stretch: op-amp phase margin in integrator 1 | at least 62 deg | 74.5 deg | slow_cold | extracted, `ci-a92f6bd` |
+| Stretch: loop gain of integrator 2 at 20 kHz | at least 35 dB | 35.45 dB | fast_hot | extracted, `ci-a92f6bd` |
+| Stretch: 4 Cu trim switch at 1.08 and 1.32 V | at most 2100 ohm | 1356 ohm | slow_cold, 1.08 V | extracted, `ci-a92f6bd` |
+| Stretch: noise shares of op-amp 1 and op-amp 2 | at most 38 uVrms each | 29.1 and 21.3 uVrms | typ | extracted, `ci-a92f6bd` |
+| Stretch: resistor share of the output noise | at most 52 uVrms | 52.98 uVrms (missed) | typ | extracted, `ci-a92f6bd` |
+| Stretch: supply current, bias block and op-amps | at most 225 uA | 233.1 uA (missed) | fast_hot | extracted, `ci-a92f6bd` |
 
-The trim search chose code 3 at typ, 7 at slow_cold and 0 at fast_hot and fast_cold in every
-testbench. The planted faults (damping resistors crossed, R2 halved and recentred, bit 2 of the trim
-driven by trim1, and one Miller capacitor's top via drawn on the other side of the layout) were each
-caught in the same run. Two stretch rows are missed and stand in `signoff/pending` with the bias
-block's cascode margin, each with its figure and reason. The datasheet is `doc/datasheet.rst`, the
-review findings and their coverage are in `doc/design_review.rst`, the corner crossings are in
-`doc/crossings.md`, the long records are in `doc/thd_sweep.md`, `doc/trim_table.md`,
-`doc/model_spectra.md` and `doc/model_offset.md`, and the design failures met are in
-`doc/failures.rst`.
+The trim search chose code 2 at typ, 6 at slow_cold and 0 at fast_hot and fast_cold in every trimmed
+testbench. The planted faults of the filter (damping resistors drawn crossed, R2 drawn as one unit
+and the capacitor unit enlarged, the bit 2 driver drawn on trim1) and of the blocks (one Miller
+capacitor's top via on the other side of the op-amp, one trim unit's plate on the wrong group) are
+patches to the layout scripts, and each was caught in the same run. Two stretch rows are missed and
+stand in `signoff/pending` with their figures and reasons, beside the trim range, which leaves the
+wcs corners at the end code 4 % under 250 kHz (a design target, no row), and the keys of `aaf4`,
+which is not built yet. The datasheet is `doc/datasheet.rst`, the review findings and their coverage
+are in `doc/design_review.rst`, the design failures met are in `doc/failures.rst`, and the records
+are in `doc/crossings.md` (run on the earlier circuit, before the blocks were drawn),
+`doc/thd_sweep.md`, `doc/trim_table.md`, `doc/model_spectra.md`, `doc/model_offset.md` and
+`doc/usage_notes.md`.
 
 ## Getting started
 
-The op-amp's layout is drawn into `build/gds/opamp.gds`, the Verilog-A model is compiled into
-`build/model/aaf.osdi` (neither is committed), and the filter is simulated at typical, with the
-extracted op-amp, by
+The four leaf blocks are drawn into `build/gds/` (`make gds`, or `make gds-opamp`, `gds-bias`,
+`gds-trimcap`, `gds-aafnet` for one), the Verilog-A model is compiled into `build/model/aaf.osdi`
+(neither is committed), and the filter is simulated at typical, with the extracted blocks, by
 
     make sim
 
@@ -91,29 +123,36 @@ and every test, with the whole sign-off, runs by
     make test
 
 `make test` runs the measurement and layout-rule tests (pytest), then `signoff run` on each
-configuration in `signoff/` (`aaf.toml` for the filter, `opamp.toml` for the drawn op-amp), then
-prints `signoff/pending`. Outside CI, `make blocks` runs the op-amp and trim-capacitor testbenches
-at each corner, `make survey` prints each device's saturation margin at every corner on the
-schematic, `make crossings` runs the shortest bench of each block at the crossed corners of
-`doc/crossings.md`, `make icmr` sweeps the input common-mode range at slow_cold and fast_hot,
-`make thd-sweep` records THD against output amplitude and tone at slow_cold in
-`doc/thd_sweep.md`, `make trim-table` gives the model's cutoff at every code, corner and
-temperature in `doc/trim_table.md`, `make model-spectra` and `make model-offset` compare the
-Verilog-A model's stopband, noise and offset with the transistors at typ in `doc/model_spectra.md`
-and `doc/model_offset.md`, `make layout-png` draws the layout figure, and `make tables` rebuilds
-the gm/ID tables.
+configuration in `signoff/` (`aaf.toml` for the filter, and `opamp.toml`, `bias.toml`,
+`trimcap.toml` and `aafnet.toml` for the drawn blocks, which run beside the filter on two cores
+each), then prints `signoff/pending`.
+
+Outside CI, the design aids below write their records. Their drivers are in `records/`.
+
+| Target | Record |
+|---|---|
+| `make blocks` | the op-amp and trim-capacitor testbenches at each corner |
+| `make survey` | each device's saturation margin at every corner, on the schematic |
+| `make crossings` | the shortest bench of each block at the crossed corners of `doc/crossings.md` |
+| `make icmr` | the input common-mode range at slow_cold and fast_hot |
+| `make thd-sweep` | THD against output amplitude and tone at slow_cold, `doc/thd_sweep.md` |
+| `make trim-table` | the model's cutoff at every code, corner and temperature, `doc/trim_table.md` |
+| `make model-spectra`, `make model-offset` | the model's stopband, noise and offset against the transistors at typ, `doc/model_spectra.md`, `doc/model_offset.md` |
+| `make usage-notes` | trim steps while running, shorted outputs and a missing or misconnected bias, `doc/usage_notes.md` |
+| `make layout-png` | the layout figures of the four blocks |
+| `make tables` | the gm/ID tables |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the
-testbenches at every corner and sample, runs DRC, LVS and extraction on the drawn op-amp, and judges
-each figure against the locked limits in `signoff/aaf.limits.toml` and `signoff/opamp.limits.toml`.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF
-for the model, KLayout with its Python (`$PYTHON_EXE`) for the kit's PCells, Magic and Netgen,
-Python 3 with numpy, gdstk and pytest, and GNU make. `.ci/run` installs the packages that come from
-Debian and PyPI and checks that the other tools are present. `doc/plots.py` and the model records
-need matplotlib.
+testbenches at every corner and sample, runs DRC, LVS and extraction on the drawn blocks, and judges
+each figure against the locked limits in `signoff/aaf.limits.toml`, `signoff/opamp.limits.toml` and
+`signoff/blocks.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list. It also needs ngspice 45 with the IHP
+SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the model, KLayout with its Python (`$PYTHON_EXE`) for
+the kit's PCells and the layout figures, Magic and Netgen, Python 3 with the packages of
+`requirements.txt` (numpy, pytest, klayout, gdstk, matplotlib), and GNU make. `.ci/run` installs
+the packages that come from Debian and PyPI and checks that the other tools are present.
 
 ## Contents
 
@@ -121,10 +160,11 @@ need matplotlib.
 |---|---|
 | `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `trimcap`, `aafnet` and the top `aaf` |
 | `model/` | `aaf.va`, the Verilog-A model of the filter for OpenVAF |
-| `layout/` | `devices.py` (the kit's PCells, one at a time), `opamp.py` (placement and wiring by hand-written coordinates), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
-| `benches/` | one ngspice testbench per row, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, the model bench with its resistor and model decks, and the design aids (survey, crossings, input common-mode range, THD sweep, trim table, model records) |
-| `aafmeas/` | measurement code: cutoff by interpolation, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
+| `layout/` | `devices.py` (the kit's PCells, one block at a time), `draw.py` (the shared drawing steps), `opamp.py`, `bias.py`, `trimcap.py`, `aafnet.py` (placement and wiring by hand-written coordinates), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
+| `benches/` | the ngspice decks and command benches that signoff runs: one testbench per row, the block benches, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, the model bench with its decks, and the decks of the design aids with their configurations `aids.toml` and `usage.toml` |
+| `records/` | the drivers of the long records (survey, crossings, THD sweep, trim table, model records, usage notes) |
+| `aafmeas/` | measurement code: cutoff by interpolation and the second-order fit, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
 | `sizing/` | `gmid.py` and the gm/ID tables it generates from ngspice sweeps |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `tests/` | pytest tests, their typed-out cases and the planted faults |
-| `doc/` | datasheet, design review, crossings, THD sweep, trim table and model records, failure notes, the curves and the scripts that draw them |
+| `doc/` | datasheet, design review, crossings, THD sweep, trim table, model and usage records, failure notes, the curves and the scripts that draw them |
