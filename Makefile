@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all gds model sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
+.PHONY: all gds model extract-aafnet4 sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
         model-spectra model-offset layout-png usage-notes
 
 all: gds model sim
@@ -18,13 +18,25 @@ all: gds model sim
 # ------------------------------------------------------------------------------
 # The kit's PCells run in KLayout's Python, the assembly in gdstk.
 
-BLOCKS     := opamp bias trimcap aafnet
+BLOCKS     := opamp bias bias4 trimcap aafnet aafnet4
 
 gds: $(foreach block,$(BLOCKS),gds-$(block))
 
 gds-%:
 	$(PYTHON_EXE) layout/devices.py $*
 	$(PYTHON) layout/$*.py
+
+# The ratio bench of aafnet4 takes its design ratios from the unit counts.
+gds-aafnet4: benches/resistors4_units.inc
+
+benches/resistors4_units.inc: cells/aafnet4.spice benches/resistors4_units.py
+	$(PYTHON) benches/resistors4_units.py
+
+# aafnet4's extraction with its sub-femtofarad couplings grounded, which
+# signoff/aaf4.toml simulates
+extract-aafnet4: gds-aafnet4
+	$(SIGNOFF) extract signoff/aafnet4.toml aafnet4
+	$(PYTHON) layout/ground_couplings.py build/extracted/aafnet4.spice build/extracted/aafnet4_grounded.spice
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py
@@ -33,19 +45,20 @@ layout-png: gds
 # Verilog-A model
 # ------------------------------------------------------------------------------
 
-model: build/model/aaf.osdi
+model: build/model/aaf.osdi build/model/aaf4.osdi
 
-build/model/aaf.osdi: model/aaf.va
+build/model/%.osdi: model/%.va
 	@mkdir -p build/model
-	openvaf model/aaf.va -o $@
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Filter at typical
 # ------------------------------------------------------------------------------
 
-sim: gds model
+sim: gds model extract-aafnet4
 	$(SIGNOFF) sim signoff/aaf.toml cutoff --corner typ
 	$(SIGNOFF) sim signoff/aaf.toml function --corner typ
+	$(SIGNOFF) sim signoff/aaf4.toml cutoff --corner typ
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -56,22 +69,27 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The filter's run takes every core. The small block configurations run
-# beside it on two cores each, and their logs are printed after it.
-BESIDE     := $(filter-out signoff/aaf.toml,$(CONFIGS))
+# Both filters run at once, aaf4 on more cores since its benches are the
+# longer, and the small block configurations beside them on one core each.
+# Every log is printed after all have ended.
+FILTERS    := signoff/aaf4.toml signoff/aaf.toml
+BESIDE     := $(filter-out $(FILTERS),$(CONFIGS))
+JOBS_aaf4  := 5
+JOBS_aaf   := 3
 
-signoff: gds model
+signoff: gds model extract-aafnet4
 	@mkdir -p build/logs
-	@for config in $(BESIDE); do \
+	@for config in $(FILTERS) $(BESIDE); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	  case $$name in aaf4) jobs=$(JOBS_aaf4) ;; aaf) jobs=$(JOBS_aaf) ;; *) jobs=1 ;; esac; \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; \
+	    echo "$$name: $$(( $$(date +%s) - start )) s" > build/logs/$$name.time ) & \
 	done; \
-	echo "== $(SIGNOFF) run signoff/aaf.toml"; \
-	$(SIGNOFF) run signoff/aaf.toml; status=$$?; \
 	wait; \
-	for config in $(BESIDE); do \
+	status=0; \
+	for config in $(FILTERS) $(BESIDE); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== $(SIGNOFF) run $$config"; \
+	  echo "== $(SIGNOFF) run $$config ($$(cat build/logs/$$name.time))"; \
 	  cat build/logs/$$name.log; \
 	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
 	done; \

@@ -103,3 +103,37 @@ def fit_second_order(frequency, magnitude, band=FIT_BAND_HZ):
         raise ValueError(f"a second-order low-pass misses the response by {100 * worst:.1f} % in the band")
     return SecondOrder(f0_hz=band[1] * (a0 / a2) ** 0.25, q=float(1 / np.sqrt(damping)),
                        gain=float(1 / np.sqrt(a0)))
+
+
+# ------------------------------------------------------------------------------
+# Fourth-order shape
+# ------------------------------------------------------------------------------
+
+SHAPE_POINTS = (0.5, 1.0, 2.0)          # multiples of the measured cutoff
+
+
+def gain_at_db(frequency, magnitude, target_hz):
+    """Gain in dB at a frequency inside the sweep, interpolated in dB over log frequency."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.asarray(magnitude, float)
+    if not frequency[0] <= target_hz <= frequency[-1]:
+        raise ValueError(f"{target_hz:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(np.log10(target_hz), np.log10(frequency), 20 * np.log10(magnitude)))
+
+
+def butterworth_deviation_db(frequency, magnitude, fc_hz, order=4, points=SHAPE_POINTS):
+    """Response less that of a Butterworth of the given order and cutoff, in dB, at multiples of fc.
+
+    Both are taken relative to the gain at the first point of the sweep.
+    """
+    reference = 20 * np.log10(np.asarray(magnitude, float)[0])
+    deviations = []
+    for multiple in points:
+        ideal = -10 * np.log10(1 + multiple ** (2 * order))
+        deviations.append(gain_at_db(frequency, magnitude, multiple * fc_hz) - reference - ideal)
+    return deviations
+
+
+def attenuation_db(frequency, magnitude, target_hz):
+    """Gain at the first point of the sweep less the gain at target_hz, in dB."""
+    return 20 * np.log10(np.asarray(magnitude, float)[0]) - gain_at_db(frequency, magnitude, target_hz)

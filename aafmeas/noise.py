@@ -11,6 +11,8 @@ TOTAL = "onoise_total"
 GROUPS = [
     ("op1", (".xop1.",)),
     ("op2", (".xop2.",)),
+    ("op3", (".xop3.",)),
+    ("op4", (".xop4.",)),
     ("res", (".xnet.", "_rsrcp", "_rsrcn")),
 ]
 

@@ -18,9 +18,17 @@ def run_cutoff(folder, arguments):
     response = cutoff.measure(frequency, magnitude)
     print(f"gain_db = {response.gain_db:.4f}")
     print(f"peak_db = {response.peak_db:.4f}")
-    fitted = cutoff.fit_second_order(frequency, magnitude)
-    print(f"q = {fitted.q:.4f}")
-    print(f"f0_khz = {fitted.f0_hz / 1e3:.3f}")
+    if arguments.order == 2:
+        fitted = cutoff.fit_second_order(frequency, magnitude)
+        print(f"q = {fitted.q:.4f}")
+        print(f"f0_khz = {fitted.f0_hz / 1e3:.3f}")
+    else:
+        # the shape against a Butterworth of the filter's order at its own -3 dB point
+        deviations = cutoff.butterworth_deviation_db(frequency, magnitude, response.fc_hz, arguments.order)
+        for name, value in zip(("half", "fc", "2fc"), deviations):
+            print(f"dev_{name}_db = {value:.4f}")
+        print(f"atten_1mhz_db = {cutoff.attenuation_db(frequency, magnitude, 1e6):.2f}")
+        print(f"atten_2mhz_db = {cutoff.attenuation_db(frequency, magnitude, 2e6):.2f}")
 
     # A -3 dB point only means a 250 kHz Butterworth when the passband is flat, so a
     # peaked or wrong-gain response leaves the cutoff row without a figure.
@@ -67,9 +75,18 @@ def run_function(folder, arguments):
 
 
 def run_noise(folder, arguments):
-    total, groups = noise.shares(noise.read_ascii_raw(folder / "noise.raw"))
+    entries = noise.read_ascii_raw(folder / "noise.raw")
+    total, groups = noise.shares(entries)
+    opamps = 0.0
     for group, value in groups.items():
+        # op-amps 3 and 4 exist in aaf4 only
+        marks = dict(noise.GROUPS).get(group, ())
+        if group.startswith("op") and not any(mark in name for name, _ in entries for mark in marks):
+            continue
         print(f"vn_{group}_uv = {value * 1e6:.3f}")
+        if group.startswith("op"):
+            opamps += value * value
+    print(f"vn_ops_uv = {opamps ** 0.5 * 1e6:.3f}")
 
 
 # printed where a loop never meets the negative real axis on the side looked at
@@ -99,15 +116,17 @@ def print_margins(names, frequency, gain):
 
 def run_stability(folder, arguments):
     # Every loop must cross 0 dB once, so the count of loops that cross more
-    # often is a figure with a row of zero.
+    # often is a figure with a row of zero. The filter has one op-amp for each
+    # order.
     multiple = 0
+    indices = range(1, arguments.order + 1)
     for kind in ("dm", "cm"):
-        for index in (1, 2):
+        for index in indices:
             frequency, (real, imaginary) = wrdata.read(folder / f"{kind}loop{index}.dat", 2)
             names = (f"pm_{kind}{index}_deg", f"ugf_{kind}{index}_mhz", f"gm_{kind}{index}_db")
             multiple += print_margins(names, frequency, real + 1j * imaginary) > 1
 
-    for index in (1, 2):
+    for index in indices:
         frequency, (real, imaginary) = wrdata.read(folder / f"cmloop{index}.dat", 2)
         margin = loop.downward_margin(frequency, real + 1j * imaginary)
         if margin is None:
@@ -146,6 +165,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aafmeas.post")
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--order", type=int, choices=(2, 4), default=2,
+                        help="filter order: aaf 2, aaf4 4 (cutoff shape, loops to read)")
     parser.add_argument("--f0", type=float, default=20e3, help="THD fundamental in Hz")
     parser.add_argument("--f1", type=float, default=20e3, help="passband tone in Hz")
     parser.add_argument("--f2", type=float, default=1e6, help="stopband tone in Hz")

@@ -3,7 +3,13 @@
 * ==============================================================================
 
 .include ../cells/aaf.spice
+.include ../cells/aaf4.spice
 .include aaf_probed.spice
+.include aaf4_probed.spice
+
+* The filter comes from the configuration: benches/aaf.inc or aaf4.inc, in
+* its [spice] include, sets its order, which the control sections read too.
+.csparam order = {order}
 .option noinit
 
 * trim code, centre by default
@@ -20,10 +26,27 @@ vtrim2  trim2  0      {t2*vdd}
 
 * filter, or its probed copy in the loop-gain bench, and its loads
 .param probed=0
-.if (probed == 1)
-xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf_probed
-.else
+.if (order == 2 && probed == 0)
 xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf
+.endif
+.if (order == 2 && probed == 1)
+xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf_probed
+.endif
+.if (order == 4 && probed == 0)
+xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf4
+.endif
+.if (order == 4 && probed == 1)
+xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf4_probed
+.endif
+* aaf4 starts near its operating point. From all nodes at zero, the first
+* Newton steps at slow_cold drive its network's rppd bars far past their
+* model's voltage range and the matrix turns singular, so gmin and source
+* stepping fail.
+.if (order == 4)
+.nodeset v(xdut.s1p)={vicm} v(xdut.s1n)={vicm} v(xdut.v1p)={vicm} v(xdut.v1n)={vicm}
+.nodeset v(xdut.s2p)={vicm} v(xdut.s2n)={vicm} v(xdut.v2p)={vicm} v(xdut.v2n)={vicm}
+.nodeset v(xdut.s3p)={vicm} v(xdut.s3n)={vicm} v(xdut.v3p)={vicm} v(xdut.v3n)={vicm}
+.nodeset v(xdut.s4p)={vicm} v(xdut.s4n)={vicm} v(outp)={vicm} v(outn)={vicm} v(xdut.vcm)={vicm}
 .endif
 rsrcp   srcp   inp    {rsrc}
 rsrcn   srcn   inn    {rsrc}

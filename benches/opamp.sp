@@ -28,6 +28,14 @@ vcmb     vcmb   0      dc {vicm}
 
 xbias    bref ib1 ib2 trim0 trim1 trim2 vddx 0        bias
 
+* aaf4 biases its op-amps its own way, so at order 4 A and B are held at the
+* ib level of the filter's first op-amp, set after the trim search, and the
+* bias block's outputs run into these sources.
+.if (order == 4)
+vib1     ib1    0      dc {vicm}
+vib2     ib2    0      dc {vicm}
+.endif
+
 * ------------------------------------------------------------------------------
 * Op-amp A in the first integrator
 * ------------------------------------------------------------------------------
@@ -71,6 +79,16 @@ xrlbn    bon    vgnd   0   rppd w=1u l=192u
 .control
 set num_threads=1
 .include trim.inc
+
+* op-amp bias as in aaf4
+if order eq 4
+  op
+  let level = v(xdut.ib1)
+  set iblevel = "$&level"
+  alter vib1 dc = $iblevel
+  alter vib2 dc = $iblevel
+  echo "ib_level_v = $iblevel"
+end
 
 * ------------------------------------------------------------------------------
 * Input noise of op-amp B
@@ -214,6 +232,10 @@ alter vgnd dc = 0
 alter @vdda[pwl] = [ 0 0 10u $supply ]
 alter @vddb[pwl] = [ 0 0 10u $supply ]
 alter @vddx[pwl] = [ 0 0 10u $supply ]
+if order eq 4
+  alter @vib1[pwl] = [ 0 0 10u $iblevel ]
+  alter @vib2[pwl] = [ 0 0 10u $iblevel ]
+end
 tran 20n 40u uic
 let cmerr = abs((v(bop) + v(bon)) / 2 - v(vcmb))
 let last = length(time) - 1

@@ -8,12 +8,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "cells" / "aaf.spice"
-PROBED = ROOT / "benches" / "aaf_probed.spice"
-
+# each filter top and its probed copy: aaf and aaf4
+TOPS = ("aaf", "aaf4")
 SUBCKT = "aaf"
-PROBED_SUBCKT = "aaf_probed"
-OPAMP = "opamp"
+# op-amp cells: the second size serves the inner integrators of aaf4
+OPAMPS = ("opamp", "opamp_inner")
 
 # op-amp pins, in port order
 OPAMP_PINS = ["vinp", "vinn", "voutp", "voutn", "vcm", "cms", "cmi", "ib", "vdd", "vss"]
@@ -93,18 +92,19 @@ def probe_lines(index, nets, ground):
     return ["%-8s %-12s %-12s %s" % row for row in rows]
 
 
-def probed_netlist(text):
-    body = subckt_body(text, SUBCKT)
+def probed_netlist(text, subckt=SUBCKT):
+    probed_subckt = subckt + "_probed"
+    body = subckt_body(text, subckt)
     while len(body) > 2 and not body[-2].strip():
         del body[-2]
     header = body[0].split()
     output = [
         RULE,
-        "* aaf_probed.spice           Filter top with loop-gain probes",
+        f"* {probed_subckt + '.spice':<26s} Filter top with loop-gain probes",
         RULE,
-        "* Written by benches/probe_top.py from cells/aaf.spice; regenerate, do not edit.",
+        f"* Written by benches/probe_top.py from cells/{subckt}.spice; regenerate, do not edit.",
         "",
-        " ".join([".subckt", PROBED_SUBCKT] + header[2:]),
+        " ".join([".subckt", probed_subckt] + header[2:]),
     ]
 
     probes = []
@@ -114,11 +114,11 @@ def probed_netlist(text):
             output.append(line)
             continue
         name, nets, cell, parameters = split_instance(line)
-        if cell != OPAMP:
+        if cell not in OPAMPS:
             output.append(line)
             continue
         if len(nets) != len(OPAMP_PINS):
-            raise NetlistError(f"{name}: {len(nets)} nets for the {len(OPAMP_PINS)} pins of {OPAMP}")
+            raise NetlistError(f"{name}: {len(nets)} nets for the {len(OPAMP_PINS)} pins of {cell}")
         if nets[CMS] != nets[CMI]:
             raise NetlistError(f"{name}: cms and cmi are not joined in the top")
         index = len(probes) + 1
@@ -130,7 +130,7 @@ def probed_netlist(text):
         probes.append((name, probe_lines(index, nets, nets[VSS])))
 
     if not probes:
-        raise NetlistError(f"no {OPAMP} instance in {SUBCKT}")
+        raise NetlistError(f"no op-amp instance in {subckt}")
 
     output.append("")
     output.append("* " + "-" * 78)
@@ -141,7 +141,7 @@ def probed_netlist(text):
         output.append("* %s outputs and common-mode join" % name)
         output.extend(lines)
     output.append("")
-    output.append(".ends " + PROBED_SUBCKT)
+    output.append(".ends " + probed_subckt)
     return "\n".join(output) + "\n"
 
 
@@ -150,16 +150,16 @@ def probed_netlist(text):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the probed copy of the filter top")
-    parser.add_argument("--top", type=Path, default=TOP)
-    parser.add_argument("--output", type=Path, default=PROBED)
+    parser = argparse.ArgumentParser(description="write the probed copy of each filter top")
+    parser.add_argument("tops", nargs="*", default=list(TOPS), help="filter tops (default: %(default)s)")
     arguments = parser.parse_args(argv)
-    try:
-        text = probed_netlist(arguments.top.read_text())
-    except (OSError, NetlistError) as error:
-        print(f"probe_top: {error}", file=sys.stderr)
-        return 1
-    arguments.output.write_text(text)
+    for top in arguments.tops:
+        try:
+            text = probed_netlist((ROOT / "cells" / f"{top}.spice").read_text(), top)
+        except (OSError, NetlistError) as error:
+            print(f"probe_top: {error}", file=sys.stderr)
+            return 1
+        (ROOT / "benches" / f"{top}_probed.spice").write_text(text)
     return 0
 
 

@@ -22,13 +22,20 @@ op
 * inner positive loop through the network in the common-mode ones), so the
 * unwrapped phase can start on either side. The loop gains go to data files,
 * and aafmeas.post reads every margin from them by one rule.
-foreach index 1 2
-  if $index = 1
-    set amp_p = xdut.v1p_amp
-    set amp_n = xdut.v1n_amp
-  else
+* The filter has one op-amp for each order; the last drives the pins.
+if order eq 4
+  set loops = ( 1 2 3 4 )
+else
+  set loops = ( 1 2 )
+end
+foreach index $loops
+  let last = $index eq order
+  if last
     set amp_p = xdut.outp_amp
     set amp_n = xdut.outn_amp
+  else
+    set amp_p = xdut.v{$index}p_amp
+    set amp_n = xdut.v{$index}n_amp
   end
 
   * differential loop, both halves in opposite phase

@@ -20,7 +20,13 @@ rsrcpo  srcpo  inpo   {rsrc}
 rsrcno  srcno  inno   {rsrc}
 cloadpo outpo  0      {cload}
 cloadno outno  0      {cload}
+* the filter of the configuration's order, as in the fixture
+.if (order == 2)
 xopen   inpo inno outpo outno ibiaso open0 open1 open2 vddo 0    aaf
+.endif
+.if (order == 4)
+xopen   inpo inno outpo outno ibiaso open0 open1 open2 vddo 0    aaf4
+.endif
 
 .control
 let supply = @vsup[dc]

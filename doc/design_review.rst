@@ -231,3 +231,59 @@ leaf blocks drawn and extracted.
        current target is given up in favour of the crossover (1.22).
      - ``make survey``. Stretch rows opamp_offset_sigma and opamp_offset_alone_sigma. Stretch row
        supply_current, listed in ``signoff/pending``.
+
+3. Fourth-order filter
+======================
+
+The fourth-order filter was designed against its own locked rows and read the same way: its sizing
+model, its corners, its power and the run time of its benches. Findings F1 to F6 are below. The
+figures under "Covered by" are those of run ``RUNNAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A half-circuit model that takes a crossed wire as +V_j gives the right magnitude from
+       mirrored poles, and every correction sized on it goes the wrong way.
+     - high
+     - A crossed wire brings -V_j in ``sizing/ladder.py`` (design failure notes, 2.1).
+     - ``tests/test_ladder.py``: every state follows the input at DC, a flipped crossing is caught.
+       Planted fault ``tests/faults/aaf4_crossing_straight.patch`` must fail function_typ.
+   * - F2
+     - Four op-amps of aaf's size at 5 uA draw about 440 uA, 530 uW against the 360 uW row.
+     - high
+     - A second size of the bias block, ``bias4``, feeds each op-amp two thirds of ibias.
+     - Row power at typ; row ib_error of ``signoff/bias4.toml`` (each output within 5 % of 3.33 uA).
+   * - F3
+     - The op-amps' finite gain-bandwidth, 1.5 to 1 over the corners, moves the response at 2 fc by
+       0.5 dB, and the peaking row alone does not see it.
+     - high
+     - State scaling that evens out the summing-node conductances, whole-unit corrections of each
+       branch, and the op-amps at 3.33 uA (design failure notes, 2.2).
+     - Own rows butterworth_half, butterworth_fc and butterworth_2fc (within 0.3 dB) and peaking at
+       every corner. The margin at 2 fc stays under 0.07 dB.
+   * - F4
+     - From all nodes at zero, the operating point at slow_cold was lost for one set of unit counts.
+     - medium
+     - Node sets at the input common mode on aaf4's summing nodes and outputs (2.3).
+     - Every bench at slow_cold; a lost operating point voids the run.
+   * - F5
+     - Magic's extraction of the network, with 7,200 sub-femtofarad couplings, took minutes for each
+       operating point on the Sparse solver that the noise analysis needs.
+     - medium
+     - ``make extract-aafnet4`` grounds the couplings below 1 fF, each net keeping its capacitance
+       (2.4).
+     - Row noise at typ; ``tests/test_ground_couplings.py``.
+   * - F6
+     - aaf uses its end code 0 at the wcs corners, 4.15 % under 250 kHz, because its resistors are
+       sized for the nominal capacitance rather than for the middle of the trim range.
+     - medium
+     - aaf4's resistors are scaled (``SCALE`` in ``sizing/ladder.py``) so that the wcs corners need
+       code 0 and slow_cold code 7, each within about 1 % of 250 kHz.
+     - Row cutoff at every corner. aaf keeps its item in ``signoff/pending``.

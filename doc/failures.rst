@@ -290,3 +290,73 @@ of (14 + 7) / 14 = 1.5 only just spans the 1.49 between the bcs and wcs corners 
 smaller capacitor unit would move the shortfall to the bcs end instead of removing it. The fix is a
 wider range, a fourth bit or fewer fixed units, in a redrawn trim capacitor. It is not made yet:
 every binding row holds, and the item is listed in ``signoff/pending``.
+
+2. Fourth-order filter
+======================
+
+2.1 Half-circuit model with the crossings taken the wrong way
+-------------------------------------------------------------
+
+The first sizing model in ``sizing/ladder.py`` took a crossed wire as +V_j at the summing node. Its
+ideal response was the fourth-order Butterworth to 0.03 dB, because the network it described has
+the same magnitude from poles mirrored into the right half-plane, but every parasitic phase moved its
+shape the wrong way: finite gain-bandwidth gave droop in the model and peaking in the transistor
+filter (0.41 dB at typ, first aaf4 run). A crossed wire brings the other side's -V_j. The model now
+says so, and ``tests/test_ladder.py`` checks that every state follows the input at DC and that a
+flipped crossing is caught.
+
+2.2 Shape moved by the op-amps' gain-bandwidth
+----------------------------------------------
+
+With the plain state equations and the op-amps at 2.5 uA (each output of aaf's bias block shared by
+two op-amps), the extracted aaf4 peaked by 0.31 to 0.53 dB and lay 1.7 to 2.5 dB under a Butterworth
+at twice its cutoff (schematic network, all four corners). The finite gain-bandwidth stretches each
+integrator's time constant in proportion to the conductance at its summing node, five times more
+in integrator 1 than in the inner two, and adds phase lag. A fixed correction cannot follow the
+gain-bandwidth over the corners, 1.5 to 1 from fast_hot to slow_cold, because the temperature and
+the MIM corner both move it. Three attempts, each run on all four corners:
+
+- whole-unit corrections of each branch chosen on single-pole op-amps: spread of the 2 fc deviation
+  0.61 dB over the corners, 0.3 dB at fast_hot;
+- state scaling (V1 at 0.39, V2 at 1.28, V3 at 1.67 of the output), which evens out the summing-node
+  conductances, with the corrections chosen again: spread 0.52 dB;
+- a second size of the bias block, ``bias4``, that feeds each op-amp 3.33 uA instead of 2.5 uA, within
+  the power row (347.5 uW at typ): spread 0.52 dB on the extracted network.
+
+The op-amp's gain-bandwidth grows only as its current, and a smaller Miller capacitor in a second
+op-amp size for the inner integrators (1.45 pF) left their phase margin at 55.4 deg at slow_cold,
+against the 55 deg row, so it was dropped. The corrections of ``sizing/ladder.py`` centre the spread:
+the extracted aaf4 keeps within 0.3 dB of a Butterworth at 0.5, 1 and 2 fc at every corner, with
+less than 0.07 dB to spare at 2 fc.
+
+2.3 Operating point lost at slow_cold
+-------------------------------------
+
+One set of unit counts left ngspice without an operating point at slow_cold: from all nodes at zero
+the first Newton steps drove the network's rppd bars past their model's voltage range, the matrix
+turned singular and gmin and source stepping failed, so the cutoff bench ran a transient start
+for over 15 minutes. Node sets at the input common mode on every summing node and output of aaf4
+(``benches/fixture.inc``) give an operating point at every corner.
+
+2.4 Extracted network too slow for the noise analysis
+-----------------------------------------------------
+
+Magic's extraction of aafnet4 holds about 7,200 coupling capacitors below 1 fF. On them ngspice's
+Sparse solver, the only one with a noise analysis, took minutes for each operating point, and the
+noise bench did not finish in 24 minutes. ``make extract-aafnet4`` grounds every coupling below 1 fF
+as its value from both of its nets, so each net keeps its capacitance, and ``signoff/aaf4.toml``
+simulates that netlist. The 2 fc deviation at typ moves by 0.04 dB against the full extraction; the
+noise bench then takes about a minute.
+
+2.5 Model cutoff 3 % low, then 14 % low
+---------------------------------------
+
+The first aaf4 model, single-pole op-amps and ideal resistors, read 2.9 to 3.7 % under the extracted
+filter (model_cutoff missed at three corners). The strings of up to 95 rppd units carry about 3 fF of
+body capacitance per kohm, and a uniform RC line lags by w R C / 6, which raises the filter's Q as
+the op-amps' lag does. The resistor deck of aafnet4 now measures that capacitance from the phase of
+rf12 at 1 MHz, and the model lumps two thirds of it in the middle of each string. Written with each
+string's noise on the half at the summing node, the model read 14 % low even with the capacitance at
+zero: OpenVAF, as installed here, gave a wrong AC response when a branch carried a noise source and
+its middle node a ddt. With the noise on the other half the model is again exact at zero
+capacitance (242.83 kHz against the same 242.83 kHz of the resistor-only model at typ).

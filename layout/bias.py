@@ -13,7 +13,7 @@ from draw import (M1, M2, M3, M4, NWELL, PSD, STRIP, V1, Row, box, dummy, finger
 # Device sizes
 # ------------------------------------------------------------------------------
 # As in cells/bias.spice, in um: MOS w is the total width over ng fingers, and
-# a bent rppd has b bends of l each.
+# a bent rppd has b bends of l each. bias4 is built from the same units.
 
 SIZES = {
     #  line        kind      w        l      ng / b
@@ -26,12 +26,33 @@ SIZES = {
     "xrpb":     ("rppd",    0.5,    36.7,    1),
 }
 
+# ------------------------------------------------------------------------------
+# Row plan
+# ------------------------------------------------------------------------------
+# The PMOS mirror units are listed by drain in row order, and each drain net
+# has its Metal2 track at a fraction of the row height (nets whose units
+# interleave need tracks of their own). Each cascode is one PCell of (drain,
+# source, units). The vertical Metal3 wires and the output labels stand at
+# the x given.
+
+BIAS = {
+    "mirror":    ["p1mid", "ptmid", "p2mid"],
+    "tracks":    {"p1mid": 1 / 2, "ptmid": 1 / 2, "p2mid": 1 / 2},
+    "cascodes":  [("ib1", "p1mid", 1), ("pgate", "ptmid", 1), ("pcas", "pbtop", 1), ("ib2", "p2mid", 1)],
+    "well_half": 15.0,
+    "wires":     {"ngate": -3.2, "ntmid": 4.0, "pcas": -6.0, "pgate": -2.0, "pbtop": 3.0,
+                  "p1mid": -5.3, "ptmid": -1.0, "p2mid": 5.3},
+    "outputs":   {"ib1": -7.0, "ib2": 7.0},
+}
+
+CASCODES = {1: "pcascode", 2: "pcascode_pair", 3: "pcascode_triple"}
+
 
 # ------------------------------------------------------------------------------
 # Kit PCells
 # ------------------------------------------------------------------------------
 
-def pcells():
+def pcells(block=BIAS):
     cells = {}
 
     def mos(name, line, fingers):
@@ -42,9 +63,10 @@ def pcells():
     mos("nmirror_dummy", "xmni", 1)
     mos("ncascode", "xmnic", SIZES["xmnic"][3])
     mos("ncascode_dummy", "xmnic", 1)
-    mos("pmirror", "xmpt", 3 * SIZES["xmpt"][3])
+    mos("pmirror", "xmpt", len(block["mirror"]) * SIZES["xmpt"][3])
     mos("pmirror_dummy", "xmpt", 1)
-    mos("pcascode", "xmptc", SIZES["xmptc"][3])
+    for units in sorted({units for _, _, units in block["cascodes"]}):
+        mos(CASCODES[units], "xmptc", units * SIZES["xmptc"][3])
     mos("pcascode_dummy", "xmptc", 1)
     mos("pullup", "xmpu0", 1)
     mos("pulldown", "xmpd2", 1)
@@ -57,11 +79,12 @@ def pcells():
 # Layout
 # ------------------------------------------------------------------------------
 
-def build():
+def build(block=BIAS):
     gap = 0.5                                       # dummy to its row
     ring = 21.0                                     # inner edge of the substrate ring
     outer = ring + 1.0
-    well_half = 15.0                                # outer edge of the well ties
+    well_half = block["well_half"]                  # outer edge of the well ties
+    wires = block["wires"]
     rows = {}
 
     # ------------------------------------------------------------------
@@ -88,10 +111,12 @@ def build():
 
     well_bottom = snap(ties[-1][1] + 0.6)
     ntaps = [(snap(well_bottom + 0.24), snap(well_bottom + 1.24))]
-    pmirror = row("pmirror", h, {"p1mid": h / 2, "ptmid": h / 2, "p2mid": h / 2}, ntaps[-1][1] + 1.0)
+    tracks = {net: h * share for net, share in block["tracks"].items()}
+    pmirror = row("pmirror", h, tracks, ntaps[-1][1] + 1.0)
     ntaps.append(tie_above(pmirror))
-    pcascode = row("pcascode", h, {"p1mid": h / 3, "ptmid": h / 3, "pbtop": h / 3, "p2mid": h / 3,
-                                   "ib1": 2 * h / 3, "pgate": 2 * h / 3, "ib2": 2 * h / 3}, ntaps[-1][1] + 1.0)
+    tracks = {source: h / 3 for _, source, _ in block["cascodes"]}
+    tracks.update({drain: 2 * h / 3 for drain, _, _ in block["cascodes"] if drain != "pcas"})
+    pcascode = row("pcascode", h, tracks, ntaps[-1][1] + 1.0)
     ntaps.append(tie_above(pcascode))
     pullup0 = row("pullup0", fw_pull, {}, ntaps[-1][1] + 1.0)
     pullup1 = row("pullup1", fw_pull, {}, pullup0.y0 + fw_pull + 1.8)
@@ -128,25 +153,27 @@ def build():
     # ------------------------------------------------------------------
     # PMOS rows
     # ------------------------------------------------------------------
-    # xmp1, xmpt, xmp2, the reference between its copies
+    # turnaround and output units
     ng = SIZES["xmpt"][3]
-    x0 = -width("xmpt", 3 * ng) / 2
+    count = len(block["mirror"])
+    x0 = -width("xmpt", count * ng) / 2
     to_tie = ntaps[0][1] - 0.1
-    segment(pmirror, "pmirror", x0, "xmpt", unit_strips(["p1mid", "ptmid", "p2mid"], ng, "vdd"),
-            ["pgate"] * 3 * ng, "pgate", down=(to_tie, ("vdd",)))
+    segment(pmirror, "pmirror", x0, "xmpt", unit_strips(block["mirror"], ng, "vdd"),
+            ["pgate"] * count * ng, "pgate", down=(to_tie, ("vdd",)))
     dummy(pmirror, "pmirror_dummy", "xmpt", x0 - gap - width("xmpt", 1), "vdd", down=to_tie)
     dummy(pmirror, "pmirror_dummy", "xmpt", -x0 + gap, "vdd", down=to_tie)
     row_edges = {"pmirror": -x0 + gap + width("xmpt", 1)}
 
-    # xmp1c, xmptc, xmpb, xmp2c
+    # cascodes of the outputs, the turnaround and the cascode bias diode
     ngc = SIZES["xmptc"][3]
-    step = width("xmptc", ngc) + 1.0
-    x0 = -(4 * step - 1.0) / 2
+    widths = [width("xmptc", units * ngc) for _, _, units in block["cascodes"]]
+    x0 = -(sum(widths) + 1.0 * (len(widths) - 1)) / 2
     to_tie = ntaps[1][1] - 0.1
-    for k, (drain, source) in enumerate((("ib1", "p1mid"), ("pgate", "ptmid"), ("pcas", "pbtop"),
-                                         ("ib2", "p2mid"))):
-        segment(pcascode, "pcascode", x0 + k * step, "xmptc", unit_strips([drain], ngc, source),
-                ["pcas"] * ngc, "pcas", tied=("pcas",) if drain == "pcas" else ())
+    x = x0
+    for (drain, source, units), size in zip(block["cascodes"], widths):
+        segment(pcascode, CASCODES[units], x, "xmptc", unit_strips([drain] * units, ngc, source),
+                ["pcas"] * units * ngc, "pcas", tied=("pcas",) if drain == "pcas" else ())
+        x += size + 1.0
     dummy(pcascode, "pcascode_dummy", "xmptc", x0 - gap - width("xmptc", 1), "vdd", down=to_tie)
     dummy(pcascode, "pcascode_dummy", "xmptc", -x0 + gap, "vdd", down=to_tie)
     row_edges["pcascode"] = -x0 + gap + width("xmptc", 1)
@@ -181,9 +208,9 @@ def build():
     box(NWELL, -well_half - 0.31, well_bottom, well_half + 0.31, well_top)
 
     # ------------------------------------------------------------------
-    # Cascode bias resistor, standing beside the ring
+    # Cascode bias resistor, standing beside the ring and well
     # ------------------------------------------------------------------
-    x_res = outer + 2.6
+    x_res = max(outer, well_half + 0.31) + 2.6
     y_res = pullup1.y0 - 0.5
     place("rpb", x_res, y_res, rotation=math.pi)
     (x_pbtop, y_end), (x_supply, _) = pins("rpb", x_res, y_res, rotation=math.pi)
@@ -205,21 +232,21 @@ def build():
     # Wiring
     # ------------------------------------------------------------------
     # ngate: pull-down, mirror gates, cascode diode source
-    x = -3.2
+    x = wires["ngate"]
     pulldown.gate("top", "ngate", x)
     nmirror.gate("top", "ngate", x)
     vwire(M3, x, pulldown.top, ncascode.tap("ngate", x))
 
     # ntmid
-    x = 4.0
+    x = wires["ntmid"]
     vwire(M3, x, nmirror.tap("ntmid", x), ncascode.tap("ntmid", x))
 
     # pcas: bias sink to the PMOS cascode gates
-    x = -6.0
+    x = wires["pcas"]
     vwire(M3, x, nmirror.tap("pcas", x), pcascode.gate("top", "pcas", x))
 
     # pgate: turnaround, PMOS gates, pulls
-    x = -2.0
+    x = wires["pgate"]
     y = ncascode.tap("pgate", x)
     pmirror.gate("top", "pgate", x)
     pcascode.tap("pgate", x)
@@ -227,11 +254,12 @@ def build():
     vwire(M3, x, y, pullup1.gate("bottom", "pgate", x))
 
     # PMOS unit drains to their cascodes
-    for x, net in ((-5.3, "p1mid"), (-1.0, "ptmid"), (5.3, "p2mid")):
+    for net in dict.fromkeys(block["mirror"]):
+        x = wires[net]
         vwire(M3, x, pmirror.tap(net, x), pcascode.tap(net, x))
 
     # pbtop to the resistor
-    x = 3.0
+    x = wires["pbtop"]
     via(x, y_end, 3, 4)
     vwire(M3, x, pcascode.tap("pbtop", x), y_end)
     hwire(M4, x, x_pbtop, y_end)
@@ -239,7 +267,7 @@ def build():
 
     # ports
     label("ibias", M3, 0.0, ncascode.gate("top", "ibias", 0.0))
-    for x, net in ((-7.0, "ib1"), (7.0, "ib2")):
+    for net, x in block["outputs"].items():
         label(net, M3, x, pcascode.tap(net, x))
     for r, net in ((pulldown, "trim2"), (pullup0, "trim0"), (pullup1, "trim1")):
         x = x_trim2 if net == "trim2" else x_trim

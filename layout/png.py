@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("opamp", "bias", "trimcap", "aafnet")
+BLOCKS = ("opamp", "bias", "bias4", "trimcap", "aafnet", "aafnet4")
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # long side of every picture, in pixels

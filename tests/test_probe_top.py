@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_probe_top.py          Probed filter top against cells/aaf.spice
+# test_probe_top.py          Probed filter tops against cells/aaf.spice and aaf4.spice
 # ==============================================================================
 
 import importlib.util
@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "aaf.spice"
 PROBED = ROOT / "benches" / "aaf_probed.spice"
+# filter top and its count of op-amps
+TOPS = [("aaf", 2), ("aaf4", 4)]
 
 spec = importlib.util.spec_from_file_location("probe_top", ROOT / "benches" / "probe_top.py")
 probe_top = importlib.util.module_from_spec(spec)
@@ -75,22 +77,32 @@ def partition(ports, cards):
 # Tests
 # ------------------------------------------------------------------------------
 
-def test_committed_copy_is_current():
-    assert probe_top.probed_netlist(TOP.read_text()) == PROBED.read_text()
+def texts(top):
+    return ((ROOT / "cells" / f"{top}.spice").read_text(),
+            (ROOT / "benches" / f"{top}_probed.spice").read_text())
 
 
-def test_copy_without_probes_connects_as_the_top():
-    top_ports, top_cards = elements(TOP.read_text(), "aaf")
-    ports, cards = unprobed(*elements(PROBED.read_text(), "aaf_probed"))
+@pytest.mark.parametrize("top, count", TOPS)
+def test_committed_copy_is_current(top, count):
+    text, probed = texts(top)
+    assert probe_top.probed_netlist(text, top) == probed
+
+
+@pytest.mark.parametrize("top, count", TOPS)
+def test_copy_without_probes_connects_as_the_top(top, count):
+    text, probed = texts(top)
+    top_ports, top_cards = elements(text, top)
+    ports, cards = unprobed(*elements(probed, top + "_probed"))
     assert sorted((name, rest) for name, _, rest in cards) == sorted((name, rest) for name, _, rest in top_cards)
     assert partition(ports, cards) == partition(top_ports, top_cards)
 
 
-def test_every_loop_is_broken():
-    ports, cards = elements(PROBED.read_text(), "aaf_probed")
-    opamps = [(name, nets) for name, nets, rest in cards if rest[0] == "opamp"]
+@pytest.mark.parametrize("top, count", TOPS)
+def test_every_loop_is_broken(top, count):
+    ports, cards = elements(texts(top)[1], top + "_probed")
+    opamps = [(name, nets) for name, nets, rest in cards if rest[0] in probe_top.OPAMPS]
     probes = {name: nets for name, nets, _ in cards if name[0] in "vi"}
-    assert len(opamps) == 2
+    assert len(opamps) == count
     for index, (name, nets) in enumerate(opamps, 1):
         outp, outn, sense, join = nets[2], nets[3], nets[5], nets[6]
         assert probes[f"vdm{index}p"][1] == outp and probes[f"idm{index}p"][1] == outp

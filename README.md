@@ -1,15 +1,19 @@
-# aaf: second-order anti-alias filter for a SAR ADC
+# aaf and aaf4: anti-alias filters for a SAR ADC
 
 `aaf` is a fully differential second-order active-RC low-pass filter with a maximally flat
-(Butterworth) 250 kHz cutoff. It sits between a 1 kohm source and the 2 pF sampling capacitor of a
-microcontroller's SAR ADC, on IHP SG13G2 (sg13_lv MOS, rppd resistors, cap_cmim capacitors), from
-1.08 to 1.32 V and -40 to 85 C. A 3-bit binary-weighted capacitor trim, set once for each process
-corner, holds the cutoff. The filter is a ladder-to-integrator synthesis of a singly terminated LC
-prototype. Two fully differential integrators share one op-amp cell, and crossed wires take the
-place of sign inversion. A Verilog-A model of the filter (`model/aaf.va`) takes its parameters from
-the block testbenches at each corner and matches the extracted filter's cutoff within 1.1 %. A
-fourth-order version, `aaf4`, from a doubly terminated prototype, is specified with its own locked
-limits (`signoff/aaf4.limits.toml`) and is not built yet; it stands in `signoff/pending`.
+(Butterworth) 250 kHz cutoff, and `aaf4` its fourth-order version. Both sit between a 1 kohm source
+and the 2 pF sampling capacitor of a microcontroller's SAR ADC, on IHP SG13G2 (sg13_lv MOS, rppd
+resistors, cap_cmim capacitors), from 1.08 to 1.32 V and -40 to 85 C, with the same pins and the same
+3-bit binary-weighted capacitor trim, set once for each process corner.
+
+`aaf` is a ladder-to-integrator synthesis of a singly terminated LC prototype: two fully
+differential integrators share one op-amp cell, and crossed wires take the place of sign inversion.
+`aaf4` is the leapfrog of a doubly terminated fourth-order Butterworth LC ladder: four integrators,
+the first and last damped by the terminations, on the same op-amp and trim capacitor cells, with its
+own resistor network `aafnet4` and a second size of the bias block, `bias4`, which feeds each op-amp
+two thirds of the bias current so that the four op-amps stay within the power row. Verilog-A models
+(`model/aaf.va`, `model/aaf4.va`) take their parameters from the block testbenches at each corner
+and follow the extracted filters' cutoffs.
 
 ```
               ┌───────────── R1 50k, output feedback (straight) ─────────────┐
@@ -22,12 +26,26 @@ limits (`signoff/aaf4.limits.toml`) and is not built yet; it stands in `signoff/
  ibias ── bias ── ib1, ib2                         trim2..trim0 ── all four trimcaps
 ```
 
-Integrator 1 sums the input (crossed), its own output through the damping resistor and the filter
+```
+ inp, inn ─ Rin1 ╳ ─► int 1 ── v1 ── r21 ╳ ─► int 2 ── v2 ── r32 ╳ ─► int 3 ── v3 ── r43 ╳ ─► int 4 ──┬── outp, outn
+ (1k source)        ▲ rd1, rf12 (v1, v2)    ▲ r23 (v3)             ▲ r34 (v4)              ▲ rd4 (v4)
+ aaf4: g = 0.7654, 1.8478, 1.8478, 0.7654; damping rd1 and rd4 (terminations); ╳ : crossed pair
+ ibias ── bias4 ── ib1..ib4 (3.33 uA each)          trim2..trim0 ── all eight trimcaps
+```
+
+In `aaf`, integrator 1 sums the input (crossed), its own output through the damping resistor and the filter
 output (both straight). Integrator 2 integrates V1 (crossed). The common-mode reference of both
 op-amps is the input common mode, sensed by two 500 kohm resistors. The damping resistor sits 3.8 %
 under 50 kohm, so that the op-amps' finite bandwidth and the summing-node parasitics, which raise Q,
 leave the drawn filter at Q = 0.7071 in the middle of its corners. Each trim pin has a weak pull to
 code 3, the centre code, so that an open pin has a defined level.
+
+In `aaf4` every term of the state equations comes in through its own resistor string, crossed for a
+plus sign. The states are scaled (V1 at 0.39, V2 at 1.28 and V3 at 1.67 of the output) to even out
+the conductance at the summing nodes, every resistor is a whole number of one 1.86 kohm rppd unit,
+and a few units in each branch correct for the op-amps' gain-bandwidth and the network's wiring.
+`sizing/ladder.py` computes the network and writes `cells/aafnet4.spice`. The resistors are scaled so
+that the passive corners need the two end codes, code 3 serving the typical filter.
 
 ## Results
 
