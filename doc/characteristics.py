@@ -7,8 +7,9 @@
     python3 doc/characteristics.py RUN_NAME [BUILD_FOLDER]
 
 BUILD_FOLDER holds signoff/NAME of every configuration of that run (default: build). The tables
-replace the lines between their marker comments in the datasheet, and the second table gives the
-model parameters that the model bench printed at each corner.
+replace the lines between their marker comments in the datasheet: the characteristics of aaf and
+its blocks, the model parameters that the model bench printed at each corner, and the
+characteristics of aaf4 and its own blocks.
 """
 
 import csv
@@ -20,9 +21,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
-MARKERS = {"characteristics": "characteristics", "model": "model parameters"}
+MARKERS = {"characteristics": "characteristics", "model": "model parameters",
+           "characteristics4": "aaf4 characteristics"}
 CORNERS = ["typ", "slow_cold", "fast_hot", "fast_cold"]
 CONFIGS = ["aaf", "opamp", "bias", "trimcap", "aafnet"]
+CONFIGS4 = ["aaf4", "bias4", "aafnet4"]
 
 LABELS = {
     "cutoff": "Cutoff after trim",
@@ -78,6 +81,27 @@ LABELS = {
     "damping_ratio": "Damping over the feedback resistor, ratio error",
     "tie_distance": "N+ to substrate tie, farthest point",
     "wide_spacing": "Gaps under the wide-metal spacing rules",
+    "pm_dm3": "Phase margin, op-amp 3 loop",
+    "pm_dm4": "Phase margin, op-amp 4 loop",
+    "pm_cm3": "Phase margin, CM loop 3",
+    "pm_cm4": "Phase margin, CM loop 4",
+    "pm_dm4_open": "Phase margin, op-amp 4 loop, sampling capacitor open",
+    "pm_cm4_open": "Phase margin, CM loop 4, sampling capacitor open",
+    "gm_down_cm3": "Downward gain margin, CM loop 3",
+    "gm_down_cm4": "Downward gain margin, CM loop 4",
+    "gm_dm3": "Gain margin, op-amp 3 loop",
+    "gm_dm4": "Gain margin, op-amp 4 loop",
+    "gm_cm3": "Gain margin, CM loop 3",
+    "gm_cm4": "Gain margin, CM loop 4",
+    "gm_dm4_open": "Gain margin, op-amp 4 loop, sampling capacitor open",
+    "gm_cm4_open": "Gain margin, CM loop 4, sampling capacitor open",
+    "single_crossing_open": "Loops that cross 0 dB more than once, sampling capacitor open",
+    "butterworth_half": "Response less fourth-order Butterworth at 0.5 fc",
+    "butterworth_fc": "Response less fourth-order Butterworth at fc",
+    "butterworth_2fc": "Response less fourth-order Butterworth at 2 fc",
+    "attenuation_2mhz": "Attenuation at 2 MHz",
+    "noise_opamps": "Output noise of the four op-amps",
+    "ratios": "Resistor ratios against their unit counts, worst",
 }
 
 
@@ -158,15 +182,15 @@ def source(row, config):
     return "layout" if bench == "rules" else "extracted"
 
 
-def table(run, build):
+def table(run, build, configs=CONFIGS):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 14 10 10 10 10 16", "",
              "   * - Parameter", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
-    for config in CONFIGS:
+    for config in configs:
         measured = values(build / "signoff" / config / "spec" / "values.csv")
         for row in rows(ROOT / "signoff" / f"{config}.toml"):
             name = row["name"]
             label = LABELS.get(name, name) + (" (stretch)" if row.get("stretch") else "")
-            if config != "aaf":
+            if config != configs[0]:
                 label = f"{config}: {label}"
             lines += [f"   * - {label}", f"     - {limit(row)}"]
             for corner in CORNERS:
@@ -216,6 +240,7 @@ def main():
     text = DATASHEET.read_text().splitlines()
     replace(text, "characteristics", table(run, build))
     replace(text, "model", parameters(run, build))
+    replace(text, "characteristics4", table(run, build, CONFIGS4))
     DATASHEET.write_text("\n".join(text) + "\n")
 
 

@@ -8,6 +8,7 @@
 
 RUN_SPEC_FOLDER defaults to build/signoff/aaf/spec; RUN_NAME goes into each title, so that a
 figure names the run that made it. Every leaf block in the filter benches is the extracted one.
+The fourth-order curve comes from the aaf4 folder beside it, build/signoff/aaf4/spec.
 """
 
 import re
@@ -103,9 +104,40 @@ def codes():
     figure.savefig(OUT / "response_codes.png", dpi=110)
 
 
+def orders():
+    """aaf4 after trim at every corner against aaf at typ, and the gap to a fourth-order Butterworth."""
+    fourth = RUN.parent.parent / "aaf4" / "spec"
+    figure, (axes, lower) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    frequency, (magnitude,) = wrdata.read(RUN / "cutoff" / "typ" / "cutoff.dat", 1)
+    axes.semilogx(frequency, 20 * np.log10(magnitude), color="grey", linestyle="--", label="aaf, typ")
+    for corner in CORNERS:
+        frequency, (magnitude,) = wrdata.read(fourth / "cutoff" / corner / "cutoff.dat", 1)
+        decibels = 20 * np.log10(magnitude / magnitude[0])
+        axes.semilogx(frequency, decibels, label=f"aaf4, {corner}")
+        fc = np.exp(np.interp(-3.0103, decibels[::-1], np.log(frequency)[::-1]))
+        ideal = -10 * np.log10(1 + (frequency / fc) ** 8)
+        band = frequency <= 2.2 * fc
+        lower.semilogx(frequency[band], decibels[band] - ideal[band], label=corner)
+    axes.axvline(250e3, color="grey", linewidth=0.6)
+    axes.axhline(-3, color="grey", linewidth=0.6)
+    axes.set(ylabel="gain (dB)", ylim=(-90, 3), xlim=(1e3, 1e7),
+             title=f"aaf4 and aaf after trim, extracted blocks, {NAME}")
+    axes.title.set_fontsize(9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    for limit in (-0.3, 0.3):
+        lower.axhline(limit, color="grey", linewidth=0.6)
+    lower.set(xlabel="frequency (Hz)", ylabel="aaf4 less Butterworth (dB)", ylim=(-0.5, 0.5))
+    lower.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "response_aaf4.png", dpi=110)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     response()
     distortion()
     two_tone()
     codes()
+    orders()
