@@ -48,6 +48,10 @@ xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf4_probed
 .nodeset v(xdut.s3p)={vicm} v(xdut.s3n)={vicm} v(xdut.v3p)={vicm} v(xdut.v3n)={vicm}
 .nodeset v(xdut.s4p)={vicm} v(xdut.s4n)={vicm} v(outp)={vicm} v(outn)={vicm} v(xdut.vcm)={vicm}
 .endif
+.if (order == 4 && probed == 1)
+.nodeset v(xdut.v1p_amp)={vicm} v(xdut.v1n_amp)={vicm} v(xdut.v2p_amp)={vicm} v(xdut.v2n_amp)={vicm}
+.nodeset v(xdut.v3p_amp)={vicm} v(xdut.v3n_amp)={vicm} v(xdut.outp_amp)={vicm} v(xdut.outn_amp)={vicm}
+.endif
 rsrcp   srcp   inp    {rsrc}
 rsrcn   srcn   inn    {rsrc}
 cloadp  outp   0      {cload}

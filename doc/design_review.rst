@@ -237,7 +237,7 @@ leaf blocks drawn and extracted.
 
 The fourth-order filter was designed against its own locked rows and read the same way: its sizing
 model, its corners, its power and the run time of its benches. Findings F1 to F6 are below. The
-figures under "Covered by" are those of run ``RUNNAME``.
+figures under "Covered by" are those of run ``ci-857b383``.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,8 @@ figures under "Covered by" are those of run ``RUNNAME``.
      - State scaling that evens out the summing-node conductances, whole-unit corrections of each
        branch, and the op-amps at 3.33 uA (design failure notes, 2.2).
      - Own rows butterworth_half, butterworth_fc and butterworth_2fc (within 0.3 dB) and peaking at
-       every corner. The margin at 2 fc stays under 0.07 dB.
+       every corner. butterworth_2fc reads +0.312 dB at slow_cold and stays in
+       ``signoff/pending``.
    * - F4
      - From all nodes at zero, the operating point at slow_cold was lost for one set of unit counts.
      - medium

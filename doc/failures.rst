@@ -326,8 +326,9 @@ the MIM corner both move it. Three attempts, each run on all four corners:
 The op-amp's gain-bandwidth grows only as its current, and a smaller Miller capacitor in a second
 op-amp size for the inner integrators (1.45 pF) left their phase margin at 55.4 deg at slow_cold,
 against the 55 deg row, so it was dropped. The corrections of ``sizing/ladder.py`` centre the spread:
-the extracted aaf4 keeps within 0.3 dB of a Butterworth at 0.5, 1 and 2 fc at every corner, with
-less than 0.07 dB to spare at 2 fc.
+the extracted aaf4 keeps within 0.3 dB of a Butterworth at 0.5 and 1 fc at every corner, and at
+2 fc reads -0.234 dB at fast_hot and +0.312 dB at slow_cold (run ``ci-857b383``), 0.012 dB over the
+row, which stays in ``signoff/pending`` with that figure.
 
 2.3 Operating point lost at slow_cold
 -------------------------------------

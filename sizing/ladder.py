@@ -70,8 +70,8 @@ SCALING = {"in": 1.0, "v1": 27 / 69, "v2": 27 / 69 * 27 * (1 + math.sqrt(2)) / 2
 # corner, gives the peaking and the deviations at 0.5 and 2 fc of the
 # extracted aaf4 within 0.01 dB: 5.15 MHz at fast_hot, 6.15 at typ, 6.5 at
 # fast_cold and 7.85 at slow_cold. The response then keeps within 0.3 dB of
-# a Butterworth at 0.5, 1 and 2 fc at all four, with less than 0.03 dB to
-# spare at 2 fc at fast_hot and slow_cold.
+# a Butterworth at 0.5 and 1 fc at all four; at 2 fc it reads -0.23 dB at
+# fast_hot and +0.31 dB at slow_cold, just over.
 CORRECTION = {"rin1": 2, "rd1": 2, "rf12": 6, "r21": -1, "r23": 10, "r32": 2, "r34": 2, "r43": 1, "rd4": -4}
 GBW_CASES = ((5.15e6, 5.15e6), (6.15e6, 6.15e6), (6.5e6, 6.5e6), (7.85e6, 7.85e6))
 

@@ -49,18 +49,18 @@ that the passive corners need the two end codes, code 3 serving the typical filt
 
 ## Results
 
-The table gives every row of the specification, the project's own rows, the rows of the four block
-configurations and the stretch rows, with the figure of run `ci-a92f6bd`: `.ci/run` on a clean clone
-of commit a92f6bd in a fresh virtual environment with an empty HOME, 2026-12-24, 1346 s on 8 cores
-with design-aid runs beside it, which ran `signoff run` on `signoff/aaf.toml`, `signoff/opamp.toml`,
-`signoff/bias.toml`, `signoff/trimcap.toml` and `signoff/aafnet.toml`, each ending in SIGNOFF PASS.
-**extracted** means that all four leaf blocks in the bench (op-amp, bias block, trim capacitors,
-resistor network) are the netlists that Magic extracted from their drawn layouts, capacitance only,
-with estimated loads for the wires between them. **model** figures come from the Verilog-A model
-with the parameters that the model bench fitted at the same corner in the same run, and **layout**
-figures from the project's rule script on the drawn cell. Each figure is the worst over the four
-corners (typ, slow_cold, fast_hot, fast_cold) or over the corners that its row names, and the offset
-and CMRR rows take 30 fixed-seed mismatch samples at each corner.
+The first table gives every row of `signoff/aaf.toml` and of the block configurations with the
+figures of run `ci-a92f6bd` (`.ci/run` on a clean clone of a92f6bd in a fresh virtual environment with
+an empty HOME, 2026-12-24, 1346 s on 8 cores, every configuration ending in SIGNOFF PASS). The
+circuit of aaf has not changed since. Run `ci-857b383` (`.ci/run` on a clean clone of 857b383,
+2026-12-25) repeated it: aaf and the six block configurations ended in SIGNOFF PASS with the same
+figures, but for CMRR, whose bench now stays at code 3 (72.93 dB at slow_cold). **extracted** means
+that every leaf block in the bench is the netlist that Magic extracted from its drawn layout,
+capacitance only, with estimated loads for the wires between the blocks. **model** figures come from
+the Verilog-A model with the parameters that the model bench fitted at the same corner in the same
+run, and **layout** figures from the project's rule script on the drawn cell. Each figure is the
+worst over the four corners (typ, slow_cold, fast_hot, fast_cold) or over the corners that its row
+names, and the offset and CMRR rows take 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ and CMRR rows take 30 fixed-seed mismatch samples at each corner.
 | Passband peaking (own row) | at most 0.3 dB | 0.002 dB | fast_hot | extracted, `ci-a92f6bd` |
 | Q fitted from 1 kHz to 1 MHz (own row) | 0.6930 to 0.7212 | 0.7004 to 0.7123 | all corners | extracted, `ci-a92f6bd` |
 | Offset, 3 sigma, untrimmed | within 7.5 mV | 3.23 mV | fast_hot | extracted, `ci-a92f6bd` |
-| CMRR at 10 kHz, worst sample | at least 45 dB | 73.6 dB | slow_cold | extracted, `ci-a92f6bd` |
+| CMRR at 10 kHz, worst sample | at least 45 dB | 72.93 dB | slow_cold | extracted, `ci-857b383` |
 | THD, 0.8 Vppd, 20 kHz | at most -60 dBc | -103.4 dBc | slow_cold | extracted, `ci-a92f6bd` |
 | Phase margin, op-amp 1 loop | at least 55 deg | 73.5 deg | slow_cold | extracted, `ci-a92f6bd` |
 | Phase margin, op-amp 2 loop | at least 55 deg | 62.2 deg | slow_cold | extracted, `ci-a92f6bd` |
@@ -115,14 +115,76 @@ and CMRR rows take 30 fixed-seed mismatch samples at each corner.
 | Stretch: resistor share of the output noise | at most 52 uVrms | 52.98 uVrms (missed) | typ | extracted, `ci-a92f6bd` |
 | Stretch: supply current, bias block and op-amps | at most 225 uA | 233.1 uA (missed) | fast_hot | extracted, `ci-a92f6bd` |
 
+The second table is `aaf4`, from the bench logs of run `ci-857b383`, whose aaf4 configuration did
+not finish: its loop-gain benches at typ, slow_cold and fast_hot (both sampling loads) lost their
+operating point and were stopped, so those rows were read at fast_cold alone, and its planted fault
+was not reached. The op-amp, trim capacitors, bias4 and aafnet4 are extracted; aaf4's network is
+simulated with its couplings below 1 fF moved to ground. The offset row is given as the range of
+the 120 samples, since the run wrote no 3 sigma figure. The row butterworth_2fc reads +0.312 dB at
+slow_cold against 0.3 dB and stands in `signoff/pending`.
+
+| Row | Limit | aaf4 | Where | Source and run |
+|---|---|---|---|---|
+| Cutoff after trim | 235 to 265 kHz | 249.85 to 254.50 kHz | fast_cold, fast_hot, slow_cold, typ | extracted, `ci-857b383` |
+| Output offset, mean -/+ 3 sigma, 30 samples | -7.5 to 7.5 mV | samples -2.497 to 1.911 mV | 30 samples a corner | extracted, `ci-857b383` |
+| CMRR at 10 kHz, worst of 30 samples | at least 45 dB | 73.50 dB | fast_hot sample 10 | extracted, `ci-857b383` |
+| THD, 0.8 Vppd at 20 kHz | at most -60 dBc | -76.02 dBc | slow_cold | extracted, `ci-857b383` |
+| Phase margin, op-amp 1 loop | at least 55 deg | 81.70 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, op-amp 2 loop | at least 55 deg | 82.22 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, CM loop 1 | at least 45 deg | 64.83 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, CM loop 2 | at least 45 deg | 64.37 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, op-amp 3 loop | at least 55 deg | 81.07 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, op-amp 4 loop | at least 55 deg | 69.69 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, CM loop 3 | at least 45 deg | 64.39 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, CM loop 4 | at least 45 deg | 58.77 deg | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 73.97 uV | typ | extracted, `ci-857b383` |
+| Supply power | at most 360 uW | 347.47 uW | typ | extracted, `ci-857b383` |
+| Two-tone rejection, 20 kHz less 1 MHz, at typ | at least 20 dB | 47.54 dB | typ | extracted, `ci-857b383` |
+| Two-tone rejection, 20 kHz less 1 MHz | at least 20 dB | 47.06 dB | slow_cold | extracted, `ci-857b383` |
+| Start-up settling | at most 50 us | 1.033 us | fast_hot | extracted, `ci-857b383` |
+| Model cutoff against the extracted filter | -3 to 3 % | -1.642 to -0.950 % | fast_cold, fast_hot, slow_cold, typ | model against extracted, `ci-857b383` |
+| Stretch: Output offset within 4 mV | -4 to 4 mV | samples -2.497 to 1.911 mV | 30 samples a corner | extracted, `ci-857b383` |
+| Stretch: Attenuation at 2 MHz on the model | at least 34 dB | 71.58 dB | slow_cold | model, `ci-857b383` |
+| Passband peaking (own row) | at most 0.3 dB | 0.236 dB | fast_hot | extracted, `ci-857b383` |
+| Passband gain at 1 kHz (own row) | -0.3 to 0.3 dB | -0.0861 to -0.0227 dB | fast_cold, fast_hot, slow_cold, typ | extracted, `ci-857b383` |
+| Response less fourth-order Butterworth at 0.5 fc (own row) | -0.3 to 0.3 dB | 0.101 to 0.209 dB | fast_cold, fast_hot, slow_cold, typ | extracted, `ci-857b383` |
+| Response less fourth-order Butterworth at fc (own row) | -0.3 to 0.3 dB | 0.0103 to 0.0103 dB | fast_cold, fast_hot, slow_cold, typ | extracted, `ci-857b383` |
+| Response less fourth-order Butterworth at 2 fc (own row) | -0.3 to 0.3 dB | -0.234 to 0.312 dB (missed) | fast_cold, fast_hot, slow_cold, typ | extracted, `ci-857b383` |
+| Attenuation at 2 MHz (own row) | at least 65 dB | 70.13 dB | slow_cold | extracted, `ci-857b383` |
+| Model cutoff at the searched code (own row) | 235 to 265 kHz | 245.75 to 252.05 kHz | fast_cold, fast_hot, slow_cold, typ | model, `ci-857b383` |
+| Phase margin, op-amp 4 loop, sampling capacitor open (own row) | at least 55 deg | 79.82 deg | fast_cold_cload_0; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Phase margin, CM loop 4, sampling capacitor open (own row) | at least 45 deg | 64.52 deg | fast_cold_cload_0; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Downward gain margin, CM loop 1 (own row) | at least 20 dB | 34.99 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Downward gain margin, CM loop 2 (own row) | at least 20 dB | 54.01 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Downward gain margin, CM loop 3 (own row) | at least 20 dB | 103.19 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Downward gain margin, CM loop 4 (own row) | at least 20 dB | 35.83 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, op-amp 1 loop (own row) | at least 10 dB | 16.08 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, op-amp 2 loop (own row) | at least 10 dB | 15.97 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, op-amp 3 loop (own row) | at least 10 dB | 16.00 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, op-amp 4 loop (own row) | at least 10 dB | 19.27 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, op-amp 4 loop, sampling capacitor open (own row) | at least 10 dB | 15.78 dB | fast_cold_cload_0; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, CM loop 1 (own row) | at least 10 dB | 25.52 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, CM loop 2 (own row) | at least 10 dB | 25.82 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, CM loop 3 (own row) | at least 10 dB | 25.58 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, CM loop 4 (own row) | at least 10 dB | 20.76 dB | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Gain margin, CM loop 4, sampling capacitor open (own row) | at least 10 dB | 24.99 dB | fast_cold_cload_0; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Loops that cross 0 dB more than once (own row) | at most 0 | 0 | fast_cold; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Loops that cross 0 dB more than once, sampling capacitor open (own row) | at most 0 | 0 | fast_cold_cload_0; not finished at typ, slow_cold, fast_hot | extracted, `ci-857b383` |
+| Cutoff with the trim pins open (own row) | 235 to 265 kHz | 251.08 to 251.08 kHz | typ | extracted, `ci-857b383` |
+| Peaking with the trim pins open (own row) | at most 0.3 dB | 0.164 dB | slow_cold | extracted, `ci-857b383` |
+| Supply current added by open trim pins (own row) | at most 1 uA | 0.0098 uA | fast_hot | extracted, `ci-857b383` |
+| Trim pin pull against a driven pin (own row) | at most 50 nA | 38.49 nA | slow_cold | extracted, `ci-857b383` |
+| Stretch: Output noise of the resistors | at most 75 uV | 60.85 uV | typ | extracted, `ci-857b383` |
+| Stretch: Output noise of the four op-amps | at most 60 uV | 42.05 uV | typ | extracted, `ci-857b383` |
+
 The trim search chose code 2 at typ, 6 at slow_cold and 0 at fast_hot and fast_cold in every trimmed
-testbench. The planted faults of the filter (damping resistors drawn crossed, R2 drawn as one unit
+testbench of aaf, and code 3, 7, 0 and 0 in those of aaf4. The planted faults of the filter (damping resistors drawn crossed, R2 drawn as one unit
 and the capacitor unit enlarged, the bit 2 driver drawn on trim1) and of the blocks (one Miller
 capacitor's top via on the other side of the op-amp, one trim unit's plate on the wrong group) are
 patches to the layout scripts, and each was caught in the same run. Two stretch rows are missed and
 stand in `signoff/pending` with their figures and reasons, beside the trim range, which leaves the
-wcs corners at the end code 4 % under 250 kHz (a design target, no row), and the keys of `aaf4`,
-which is not built yet. The datasheet is `doc/datasheet.rst`, the review findings and their coverage
+wcs corners at the end code 4 % under 250 kHz (a design target, no row), and the aaf4 row
+butterworth_2fc. The datasheet is `doc/datasheet.rst`, the review findings and their coverage
 are in `doc/design_review.rst`, the design failures met are in `doc/failures.rst`, and the records
 are in `doc/crossings.md` (run on the earlier circuit, before the blocks were drawn),
 `doc/thd_sweep.md`, `doc/trim_table.md`, `doc/model_spectra.md`, `doc/model_offset.md` and
@@ -130,9 +192,10 @@ are in `doc/crossings.md` (run on the earlier circuit, before the blocks were dr
 
 ## Getting started
 
-The four leaf blocks are drawn into `build/gds/` (`make gds`, or `make gds-opamp`, `gds-bias`,
-`gds-trimcap`, `gds-aafnet` for one), the Verilog-A model is compiled into `build/model/aaf.osdi`
-(neither is committed), and the filter is simulated at typical, with the extracted blocks, by
+The six leaf blocks are drawn into `build/gds/` (`make gds`, or `make gds-opamp`, `gds-bias`,
+`gds-bias4`, `gds-trimcap`, `gds-aafnet`, `gds-aafnet4` for one), the Verilog-A models are compiled
+into `build/model/` (neither is committed), `make extract-aafnet4` writes the extraction of aafnet4
+that the aaf4 benches simulate, and both filters are simulated at typical, with the extracted blocks, by
 
     make sim
 
@@ -141,9 +204,11 @@ and every test, with the whole sign-off, runs by
     make test
 
 `make test` runs the measurement and layout-rule tests (pytest), then `signoff run` on each
-configuration in `signoff/` (`aaf.toml` for the filter, and `opamp.toml`, `bias.toml`,
-`trimcap.toml` and `aafnet.toml` for the drawn blocks, which run beside the filter on two cores
-each), then prints `signoff/pending`.
+configuration in `signoff/` (`aaf.toml` and `aaf4.toml` for the filters, at the same time on five
+and three cores, and `opamp.toml`, `bias.toml`, `bias4.toml`, `trimcap.toml`, `aafnet.toml` and
+`aafnet4.toml` for the drawn blocks, beside them on one core each), then prints `signoff/pending`.
+`sizing/ladder.py` prints aaf4's network, its ideal response and its noise, swing and
+gain-bandwidth budgets, and `--netlist` writes `cells/aafnet4.spice`.
 
 Outside CI, the design aids below write their records. Their drivers are in `records/`.
 
@@ -157,15 +222,15 @@ Outside CI, the design aids below write their records. Their drivers are in `rec
 | `make trim-table` | the model's cutoff at every code, corner and temperature, `doc/trim_table.md` |
 | `make model-spectra`, `make model-offset` | the model's stopband, noise and offset against the transistors at typ, `doc/model_spectra.md`, `doc/model_offset.md` |
 | `make usage-notes` | trim steps while running, shorted outputs and a missing or misconnected bias, `doc/usage_notes.md` |
-| `make layout-png` | the layout figures of the four blocks |
+| `make layout-png` | the layout figures of the six blocks |
 | `make tables` | the gm/ID tables |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the
 testbenches at every corner and sample, runs DRC, LVS and extraction on the drawn blocks, and judges
-each figure against the locked limits in `signoff/aaf.limits.toml`, `signoff/opamp.limits.toml` and
-`signoff/blocks.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+each figure against the locked limits in `signoff/aaf.limits.toml`, `signoff/aaf4.limits.toml`,
+`signoff/opamp.limits.toml` and `signoff/blocks.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list. It also needs ngspice 45 with the IHP
 SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the model, KLayout with its Python (`$PYTHON_EXE`) for
 the kit's PCells and the layout figures, Magic and Netgen, Python 3 with the packages of
@@ -176,13 +241,13 @@ the packages that come from Debian and PyPI and checks that the other tools are 
 
 | Folder | Content |
 |---|---|
-| `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `trimcap`, `aafnet` and the top `aaf` |
-| `model/` | `aaf.va`, the Verilog-A model of the filter for OpenVAF |
-| `layout/` | `devices.py` (the kit's PCells, one block at a time), `draw.py` (the shared drawing steps), `opamp.py`, `bias.py`, `trimcap.py`, `aafnet.py` (placement and wiring by hand-written coordinates), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
-| `benches/` | the ngspice decks and command benches that signoff runs: one testbench per row, the block benches, the shared fixture, trim search and guard, the probed top written by `probe_top.py`, the model bench with its decks, and the decks of the design aids with their configurations `aids.toml` and `usage.toml` |
+| `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `bias4`, `trimcap`, `aafnet` and the tops `aaf` and `aaf4`; `aafnet4.spice` is written by `sizing/ladder.py` |
+| `model/` | `aaf.va` and `aaf4.va`, the Verilog-A models of the filters for OpenVAF |
+| `layout/` | `devices.py` (the kit's PCells, one block at a time), `draw.py` (the shared drawing steps), `opamp.py`, `bias.py` (and `bias4.py`, its second size), `trimcap.py`, `aafnet.py` (placement and wiring by hand-written coordinates), `aafnet4.py` (rows of units from the generated netlist), `ground_couplings.py` (the aafnet4 extraction with its sub-femtofarad couplings grounded), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
+| `benches/` | the ngspice decks and command benches that signoff runs: one testbench per row, the block benches, the shared fixture (with `aaf.inc` or `aaf4.inc`, which each configuration includes, setting the filter's order), trim search and guard, the probed tops written by `probe_top.py`, the model bench with its decks, and the decks of the design aids with their configurations `aids.toml` and `usage.toml` |
 | `records/` | the drivers of the long records (survey, crossings, THD sweep, trim table, model records, usage notes) |
 | `aafmeas/` | measurement code: cutoff by interpolation and the second-order fit, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
-| `sizing/` | `gmid.py` and the gm/ID tables it generates from ngspice sweeps |
+| `sizing/` | `gmid.py` and the gm/ID tables it generates from ngspice sweeps; `ladder.py`, the aaf4 network from the LC ladder |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `tests/` | pytest tests, their typed-out cases and the planted faults |
 | `doc/` | datasheet, design review, crossings, THD sweep, trim table, model and usage records, failure notes, the curves and the scripts that draw them |
