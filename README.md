@@ -119,7 +119,11 @@ The second table is `aaf4`, from the bench logs of run `ci-857b383`, whose aaf4 
 not finish: its loop-gain benches at typ, slow_cold and fast_hot (both sampling loads) lost their
 operating point and were stopped, so those rows were read at fast_cold alone, and its planted fault
 was not reached. The op-amp, trim capacitors, bias4 and aafnet4 are extracted; aaf4's network is
-simulated with its couplings below 1 fF moved to ground. The offset row is given as the range of
+simulated with its couplings below 1 fF moved to ground. With node sets on the probed top's op-amp
+outputs (commit 06a362a), `signoff sim signoff/aaf4.toml stability --corner typ,slow_cold,fast_hot`
+(run `sim-st4-06a362a`, outside CI) met every loop row at those corners: phase margins at least
+57.75 deg (op-amp 4) and 51.26 deg (CM loop 4), both at slow_cold with the sampling capacitor on,
+gain margins at least 16.61 dB and downward gain margins at least 33.62 dB. The offset row is given as the range of
 the 120 samples, since the run wrote no 3 sigma figure. The row butterworth_2fc reads +0.312 dB at
 slow_cold against 0.3 dB and stands in `signoff/pending`.
 
