@@ -145,8 +145,8 @@ def rounded_resistors(unit, counts):
 # poles mirrored into the right half-plane, which parasitic phase then moves
 # the wrong way.
 
-def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None):
-    """Output V4 for 1 V at the input, or for a unit injection.
+def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None, state="v4"):
+    """Output V4, or another state, for 1 V at the input, or for a unit injection.
 
     inject = ("i", k): 1 A into summing node k, input grounded.
     inject = ("e", k): 1 V in series with the non-inverting input of op-amp k.
@@ -185,7 +185,7 @@ def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None):
                 b[k - 1] -= 1
             else:
                 b[4 + k - 1] = 1
-        out[n] = np.linalg.solve(a, b)[3]
+        out[n] = np.linalg.solve(a, b)[STATES.index(state)]
     return out
 
 
@@ -277,23 +277,7 @@ def swing_and_current(resistors, c=C_CENTRE, vin_peak=0.25, cload=2e-12):
 
 def solve_state(freq, resistors, state, c=C_CENTRE):
     """Transfer from the input to one state, ideal op-amps."""
-    saved = BRANCHES[:]
-    # reuse solve(): the output row is V4, so read the others by reordering
-    result = np.empty(len(freq), dtype=complex)
-    for n, f in enumerate(freq):
-        s = 2j * math.pi * f
-        a = np.zeros((4, 4), dtype=complex)
-        b = np.zeros(4, dtype=complex)
-        for name, source, to, sign, _, _ in saved:
-            g = 1 / resistors[name]
-            if source == "in":
-                b[to - 1] += sign * g
-            else:
-                a[to - 1, STATES.index(source)] -= sign * g
-        for k in range(4):
-            a[k, k] += s * c
-        result[n] = np.linalg.solve(a, b)[STATES.index(state)]
-    return result
+    return solve(freq, resistors, c, state=state)
 
 
 # ------------------------------------------------------------------------------
