@@ -3,33 +3,63 @@
 # ==============================================================================
 
 SIGNOFF    ?= signoff
-PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all gds model extract-aafnet4 sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
+.PHONY: all venv gds model extract-aafnet4 sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
         model-spectra model-offset layout-png usage-notes
 
 all: gds model sim
 
 # ------------------------------------------------------------------------------
-# Op-amp layout
+# Python environment
 # ------------------------------------------------------------------------------
-# The kit's PCells run in KLayout's Python, the assembly in gdstk.
+# Targets run in the calling Python when it has every package of
+# requirements.txt, and otherwise in a virtual environment of the project's
+# own, built on first use. Its bin/ then leads PATH, so the post scripts that
+# signoff starts as python3 find the same packages.
+
+HAVE_REQUIREMENTS := $(shell python3 -c "import importlib.metadata as m, re; [m.version(re.split('[^A-Za-z0-9_.-]', l.strip())[0]) for l in open('requirements.txt') if l.strip()[:1].isalnum()]" 2>/dev/null && echo yes)
+
+ifeq ($(HAVE_REQUIREMENTS),yes)
+PYTHON     := python3
+ENV        :=
+else
+VENV       := $(CURDIR)/.venv
+PYTHON     := $(VENV)/bin/python3
+ENV        := $(VENV)/requirements.txt
+export PATH := $(VENV)/bin:$(PATH)
+endif
+
+$(CURDIR)/.venv/requirements.txt: requirements.txt
+	python3 -m venv $(CURDIR)/.venv
+	$(CURDIR)/.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+venv: $(ENV)
+
+# ------------------------------------------------------------------------------
+# Block layouts
+# ------------------------------------------------------------------------------
+# The kit's PCells run in KLayout's Python, the assembly in gdstk. The PCell
+# library writes and deletes fixed-name files in the temp directory when it is
+# imported, so each block's run gets a temp directory of its own: two blocks
+# built at once would otherwise delete each other's files.
 
 BLOCKS     := opamp bias bias4 trimcap aafnet aafnet4
 
 gds: $(foreach block,$(BLOCKS),gds-$(block))
 
-gds-%:
-	$(PYTHON_EXE) layout/devices.py $*
+gds-%: $(ENV)
+	@rm -rf build/tmp/$* && mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) layout/devices.py $*
 	$(PYTHON) layout/$*.py
 
 # The ratio bench of aafnet4 takes its design ratios from the unit counts.
 gds-aafnet4: benches/resistors4_units.inc
 
-benches/resistors4_units.inc: cells/aafnet4.spice benches/resistors4_units.py
+benches/resistors4_units.inc: cells/aafnet4.spice benches/resistors4_units.py $(ENV)
 	$(PYTHON) benches/resistors4_units.py
 
 # aafnet4's extraction with its sub-femtofarad couplings grounded, which
@@ -66,7 +96,7 @@ sim: gds model extract-aafnet4
 
 test: pytest signoff pending
 
-pytest:
+pytest: $(ENV)
 	$(PYTHON) -m pytest -q tests
 
 # Both filters run at once, aaf4 on more cores since its benches are the
