@@ -22,18 +22,46 @@ class Response:
         return abs(self.gain_db) <= GAIN_WINDOW_DB and self.peak_db < PEAK_WINDOW_DB
 
 
-def measure(frequency, magnitude, drop_db=3.0):
-    """The -3 dB frequency against the lowest-frequency gain, interpolated in dB over log frequency."""
+def validated(frequency, magnitude):
+    """Log frequency and gain in dB of a sweep, refused when garbled."""
     frequency = np.asarray(frequency, float)
     magnitude = np.asarray(magnitude, float)
-    if frequency.shape != magnitude.shape or frequency.size < 4:
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 4:
         raise ValueError("frequency and magnitude must be equal vectors of at least 4 points")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency must be positive and rising")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive, finite and rising")
     if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
         raise ValueError("magnitude must be positive and finite")
+    return np.log10(frequency), 20 * np.log10(magnitude)
 
-    decibels = 20 * np.log10(magnitude)
+
+def curve_db(log_frequency, decibels, targets):
+    """Gain in dB at log frequencies inside the sweep, on the cubic through the four grid points around each.
+
+    The first and last intervals take the four points at their end of the sweep.
+    """
+    targets = np.atleast_1d(np.asarray(targets, float))
+    if np.any(targets < log_frequency[0]) or np.any(targets > log_frequency[-1]):
+        raise ValueError("a frequency to read lies outside the sweep")
+    interval = np.searchsorted(log_frequency, targets, side="right") - 1
+    start = np.clip(interval - 1, 0, log_frequency.size - 4)
+    nodes = log_frequency[start[:, None] + np.arange(4)]
+    values = decibels[start[:, None] + np.arange(4)]
+
+    # Lagrange form
+    read = np.zeros_like(targets)
+    for j in range(4):
+        weight = np.ones_like(targets)
+        for k in range(4):
+            if k != j:
+                weight *= (targets - nodes[:, k]) / (nodes[:, j] - nodes[:, k])
+        read += weight * values[:, j]
+    return read
+
+
+def measure(frequency, magnitude, drop_db=3.0):
+    """The -3 dB frequency against the lowest-frequency gain, read on the cubic curve of dB over log frequency."""
+    log_frequency, decibels = validated(frequency, magnitude)
     gain_db = decibels[0]
     peak_db = max(decibels.max() - gain_db, 0.0)
     level = gain_db - drop_db
@@ -47,9 +75,16 @@ def measure(frequency, magnitude, drop_db=3.0):
     if upper == 0:
         raise ValueError("the response is already below the level at its first point")
     lower = upper - 1
-    share = (decibels[lower] - level) / (decibels[lower] - decibels[upper])
-    log_fc = np.log10(frequency[lower]) + share * (np.log10(frequency[upper]) - np.log10(frequency[lower]))
-    return Response(fc_hz=10 ** log_fc, gain_db=gain_db, peak_db=peak_db)
+
+    # crossing on the curve, which passes through both grid points
+    left, right = log_frequency[lower], log_frequency[upper]
+    for _ in range(60):
+        middle = 0.5 * (left + right)
+        if curve_db(log_frequency, decibels, middle)[0] >= level:
+            left = middle
+        else:
+            right = middle
+    return Response(fc_hz=10 ** (0.5 * (left + right)), gain_db=gain_db, peak_db=peak_db)
 
 
 # ------------------------------------------------------------------------------
@@ -109,7 +144,14 @@ def fit_second_order(frequency, magnitude, band=FIT_BAND_HZ):
 # Fourth-order shape
 # ------------------------------------------------------------------------------
 
-SHAPE_POINTS = (0.5, 1.0, 2.0)          # multiples of the measured cutoff
+SHAPE_BAND = (0.1, 2.0)                 # multiples of the measured cutoff
+SHAPE_DENSITY = 1000                    # points a decade read on the curve
+
+
+@dataclass
+class Shape:
+    deviation_db: float
+    at_fc: float
 
 
 def gain_at_db(frequency, magnitude, target_hz):
@@ -121,17 +163,30 @@ def gain_at_db(frequency, magnitude, target_hz):
     return float(np.interp(np.log10(target_hz), np.log10(frequency), 20 * np.log10(magnitude)))
 
 
-def butterworth_deviation_db(frequency, magnitude, fc_hz, order=4, points=SHAPE_POINTS):
-    """Response less that of a Butterworth of the given order and cutoff, in dB, at multiples of fc.
+def butterworth_shape(frequency, magnitude, fc_hz, order=4, band=SHAPE_BAND, drop_db=3.0):
+    """Largest deviation, with its sign, of the response from a Butterworth of the given order and cutoff.
 
-    Both are taken relative to the gain at the first point of the sweep.
+    The response is read on the curve of measure() over the band and taken
+    relative to the gain at the first point of the sweep. at_fc is the
+    frequency of the worst deviation over fc_hz.
     """
-    reference = 20 * np.log10(np.asarray(magnitude, float)[0])
-    deviations = []
-    for multiple in points:
-        ideal = -10 * np.log10(1 + multiple ** (2 * order))
-        deviations.append(gain_at_db(frequency, magnitude, multiple * fc_hz) - reference - ideal)
-    return deviations
+    log_frequency, decibels = validated(frequency, magnitude)
+    if not np.isfinite(fc_hz) or fc_hz <= 0:
+        raise ValueError(f"the cutoff {fc_hz!r} Hz is not a positive frequency")
+    low, high = np.log10(band[0] * fc_hz), np.log10(band[1] * fc_hz)
+    if low < log_frequency[0] or high > log_frequency[-1]:
+        raise ValueError(f"{band[0]:g} to {band[1]:g} times {fc_hz:g} Hz lies outside the sweep "
+                         f"{10 ** log_frequency[0]:g} to {10 ** log_frequency[-1]:g} Hz")
+
+    targets = np.linspace(low, high, int(np.ceil((high - low) * SHAPE_DENSITY)) + 1)
+    ratio = 10 ** targets / fc_hz
+
+    # The Butterworth is scaled to fall drop_db at fc_hz, as measure() reads it,
+    # rather than 3.01 dB, which would add 0.02 dB at 2 fc.
+    ideal = -10 * np.log10(1 + (10 ** (drop_db / 10) - 1) * ratio ** (2 * order))
+    deviation = curve_db(log_frequency, decibels, targets) - decibels[0] - ideal
+    worst = int(np.argmax(np.abs(deviation)))
+    return Shape(deviation_db=float(deviation[worst]), at_fc=float(ratio[worst]))
 
 
 def attenuation_db(frequency, magnitude, target_hz):

@@ -48,8 +48,11 @@ def downward_margin(frequency, loop):
         if first * second > 0 or first == 0 or max(abs(first), abs(second)) > np.pi / 2:
             continue
         share = first / (first - second)
+        where = _log_interpolate(frequency, index, share)
+        if where > crossover:
+            continue
         gain = decibels[index] + share * (decibels[index + 1] - decibels[index])
-        crossings.append((gain, _log_interpolate(frequency, index, share)))
+        crossings.append((gain, where))
 
     if not crossings:
         return None
@@ -102,19 +105,25 @@ def margins(frequency, loop):
     margin = np.degrees(offset[last] + share * (offset[last + 1] - offset[last]))
     margin = margin - 360 * np.floor((margin + 180) / 360)
 
-    # phase from the negative real axis changing sign above the crossover
+    # Phase from the negative real axis changing sign above the crossover. The
+    # search starts in the crossover's own interval, because a steep loop can
+    # reach -180 deg within one grid step of it.
     gain_margin = where = None
     wrapped = np.angle(-loop)
-    for index in range(last + 1, frequency.size - 1):
+    for index in range(last, frequency.size - 1):
         first, second = wrapped[index], wrapped[index + 1]
         if first == 0:
-            gain_margin, where = -decibels[index], frequency[index]
-            break
-        if first * second < 0 and max(abs(first), abs(second)) <= np.pi / 2:
+            share = 0.0
+        elif first * second < 0 and max(abs(first), abs(second)) <= np.pi / 2:
             share = first / (first - second)
-            gain_margin = -(decibels[index] + share * (decibels[index + 1] - decibels[index]))
-            where = _log_interpolate(frequency, index, share)
-            break
+        else:
+            continue
+        point = _log_interpolate(frequency, index, share)
+        if point < crossover:
+            continue
+        gain_margin = -(decibels[index] + share * (decibels[index + 1] - decibels[index]))
+        where = point
+        break
     return Margins(crossover_hz=crossover, phase_margin_deg=float(margin), crossings=len(passes),
                    gain_margin_db=None if gain_margin is None else float(gain_margin),
                    gain_margin_hz=where)

@@ -24,9 +24,9 @@ def run_cutoff(folder, arguments):
         print(f"f0_khz = {fitted.f0_hz / 1e3:.3f}")
     else:
         # the shape against a Butterworth of the filter's order at its own -3 dB point
-        deviations = cutoff.butterworth_deviation_db(frequency, magnitude, response.fc_hz, arguments.order)
-        for name, value in zip(("half", "fc", "2fc"), deviations):
-            print(f"dev_{name}_db = {value:.4f}")
+        shape = cutoff.butterworth_shape(frequency, magnitude, response.fc_hz, arguments.order)
+        print(f"shape_db = {shape.deviation_db:.4f}")
+        print(f"shape_at_fc = {shape.at_fc:.3f}")
         print(f"atten_1mhz_db = {cutoff.attenuation_db(frequency, magnitude, 1e6):.2f}")
         print(f"atten_2mhz_db = {cutoff.attenuation_db(frequency, magnitude, 2e6):.2f}")
 

@@ -27,6 +27,17 @@ def test_crossing_above_crossover_is_not_counted():
     assert loop.downward_margin(FREQUENCY, three_poles(FREQUENCY, 4.0, 1e4)) is None
 
 
+def test_crossing_within_the_crossover_step():
+    # gain 9 with poles at 1.05 MHz: 180 deg at 1.82 MHz, unity at 1.91 MHz, no grid point between
+    gain = three_poles(FREQUENCY, 9.0, 1.05e6)
+    margin = loop.downward_margin(FREQUENCY, gain)
+    assert not np.any((FREQUENCY > margin.frequency_hz) & (FREQUENCY < margin.crossover_hz))
+    assert margin.gain_db == pytest.approx(20 * np.log10(9 / 8), abs=0.05)
+
+    # gain 7 with poles at 1 MHz: unity at 1.63 MHz, 180 deg just above it
+    assert loop.downward_margin(FREQUENCY, three_poles(FREQUENCY, 7.0, 1e6)) is None
+
+
 def test_loop_starting_on_negative_axis():
     # an unstable plant under feedback: -K at DC, phase leaving 180 deg upwards
     s = 1j * FREQUENCY / 1e5
@@ -131,6 +142,25 @@ def test_gain_margin_follows_gain_in_both_orders():
     low = loop.margins(FREQUENCY, three_poles(FREQUENCY, 2.0, 1e6)).gain_margin_db
     high = loop.margins(FREQUENCY, three_poles(FREQUENCY, 4.0, 1e6)).gain_margin_db
     assert low == pytest.approx(high + 20 * np.log10(2), abs=0.05)
+
+
+def test_gain_margin_within_the_crossover_step():
+    # gain 7 with poles at 1 MHz: unity at 1.63 MHz, 180 deg at 1.73 MHz, no grid point between
+    found = loop.margins(FREQUENCY, three_poles(FREQUENCY, 7.0, 1e6))
+    assert not np.any((FREQUENCY > found.crossover_hz) & (FREQUENCY < np.sqrt(3) * 1e6))
+    assert found.gain_margin_db == pytest.approx(20 * np.log10(8 / 7), abs=0.05)
+    assert found.gain_margin_hz == pytest.approx(np.sqrt(3) * 1e6, rel=0.01)
+
+    # gain 9 with poles at 1.05 MHz: 180 deg at 1.82 MHz, just below unity at 1.91 MHz
+    assert loop.margins(FREQUENCY, three_poles(FREQUENCY, 9.0, 1.05e6)).gain_margin_db is None
+
+
+def test_gain_margin_far_above_the_crossover():
+    # gain 1.5 with poles at 1 MHz: unity at 0.56 MHz, 180 deg half a decade higher
+    found = loop.margins(FREQUENCY, three_poles(FREQUENCY, 1.5, 1e6))
+    assert found.crossover_hz == pytest.approx(np.sqrt(1.5 ** (2 / 3) - 1) * 1e6, rel=0.01)
+    assert found.gain_margin_db == pytest.approx(20 * np.log10(8 / 1.5), abs=0.05)
+    assert found.gain_margin_hz == pytest.approx(np.sqrt(3) * 1e6, rel=0.01)
 
 
 def shelf(frequency, level):
