@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all venv gds model extract-aafnet4 sim test pytest signoff pending tables blocks survey crossings icmr thd-sweep trim-table \
+.PHONY: all venv gds model extract-aafnet4 sim test pytest signoff pending tables blocks nodesets survey crossings icmr thd-sweep trim-table \
         model-spectra model-offset layout-png usage-notes
 
 all: gds model sim
@@ -141,6 +141,10 @@ blocks: gds model
 	  $(SIGNOFF) sim signoff/aaf.toml opamp --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim signoff/aaf.toml trimcap --corner $$corner || exit 1; \
 	done
+
+# node sets of both filters from their operating points at the four corners
+nodesets: gds model extract-aafnet4
+	$(PYTHON) benches/nodesets.py --signoff $(SIGNOFF) --jobs 4
 
 survey: model
 	$(PYTHON) records/survey.py --signoff $(SIGNOFF) --config benches/aids.toml

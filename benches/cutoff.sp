@@ -5,6 +5,10 @@ cutoff: differential response after trim
 
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 vinp    srcp   0      dc {vicm} ac 0.5
 vinn    srcn   0      dc {vicm} ac 0.5 180
 

@@ -5,6 +5,10 @@ function: two-tone rejection through the source resistance
 
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 * 0.2 V differential amplitude for each tone
 vinp    srcp   tonep  dc {vicm} sin({vicm}  0.1 20k)
 vtonep  tonep  0      dc 0      sin(0       0.1 1meg)

@@ -5,6 +5,10 @@ offset: differential output offset before trim
 
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 vinp    srcp   0      dc {vicm}
 vinn    srcn   0      dc {vicm}
 
@@ -13,13 +17,25 @@ vinn    srcn   0      dc {vicm}
 * capacitors, so the code moves the offset by less than 1 uV (0.5 uV between
 * codes 0 and 3 at fast_cold), and the search is left out.
 
-* The run starts from the operating point, so 10 us shows that it holds.
-tran 50n 10u
+* The offset is read at the operating point. A short transient from it then
+* shows that the point holds: the output must stay within 0.1 mV of it over
+* 2 us, three times the 0.64 us of 1 / (2 pi 250 kHz).
+op
 .include guard.inc
+let vos_v = v(outp) - v(outn)
+set vos_op = "$&vos_v"
 
+tran 50n 2u
+.include guard.inc
 let vdiff = v(outp) - v(outn)
-meas tran vos_v avg vdiff from=7.5u to=10u
-let vos_mv = 1e3 * vos_v
+let drift = vecmax(abs(vdiff - $vos_op))
+if drift gt 0.1e-3
+  let drift_uv = 1e6 * drift
+  echo "offset: the output moved $&drift_uv uV from its operating point in 2 us, no figure"
+  quit
+end
+
+let vos_mv = 1e3 * $vos_op
 echo "vos_mv = $&vos_mv"
 .endc
 

@@ -76,6 +76,13 @@ cwirebn  bon    0      60f
 xrlbp    bop    vgnd   0   rppd w=1u l=192u
 xrlbn    bon    vgnd   0   rppd w=1u l=192u
 
+
+* operating-point starts of A, B and their bias block, as op-amps 1 and 2 of
+* the second-order filter
+.if (order == 2)
+.include aaf_opamp_nodesets.inc
+.endif
+
 .control
 set num_threads=1
 .include trim.inc

@@ -5,13 +5,17 @@ power: idle supply power
 
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 vinp    srcp   0      dc {vicm}
 vinn    srcn   0      dc {vicm}
 
 .control
 .include trim.inc
 
-tran 20n 20u
+tran 100n 20u
 .include guard.inc
 
 * vsup also feeds the 5 uA bias source

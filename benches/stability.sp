@@ -4,7 +4,26 @@ stability: loop gain of every op-amp, differential and common mode
 * ==============================================================================
 
 .include fixture.inc
+
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
+* The filter of the configuration with its loop-gain probes, in place of the
+* plain one of the fixture. ngspice expands both branches too, but only this
+* bench pays for them.
+.include aaf_probed.spice
+.include aaf4_probed.spice
 .param probed=1
+.if (order == 2)
+xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf_probed
+.endif
+.if (order == 4)
+xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf4_probed
+* the op-amp side of each probe, beside the network nets of the node sets
+.nodeset v(xdut.v1p_amp)={vicm} v(xdut.v1n_amp)={vicm} v(xdut.v2p_amp)={vicm} v(xdut.v2n_amp)={vicm}
+.nodeset v(xdut.v3p_amp)={vicm} v(xdut.v3n_amp)={vicm} v(xdut.outp_amp)={vicm} v(xdut.outn_amp)={vicm}
+.endif
 
 vinp    srcp   0      dc {vicm}
 vinn    srcn   0      dc {vicm}

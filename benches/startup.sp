@@ -5,6 +5,10 @@ startup: settling from all nodes at 0 V
 
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 vinp    srcp   0      dc {vicm} pwl(0 {vicm} 1 {vicm})
 vinn    srcn   0      dc {vicm} pwl(0 {vicm} 1 {vicm})
 
@@ -25,10 +29,10 @@ foreach late 0 1
     alter @vinp[pwl] = [ 0 0 15u 0 15.1u $vinput ]
     alter @vinn[pwl] = [ 0 0 15u 0 15.1u $vinput ]
     set settle_from = 15.1e-6
-    tran 20n 45.1u uic
+    tran 100n 45.1u uic
   else
     set settle_from = 10e-6
-    tran 20n 40u uic
+    tran 100n 40u uic
   end
   .include guard.inc
 

@@ -5,6 +5,10 @@ thd: distortion of a 0.8 Vppd 20 kHz output
 
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 * 0.4 V differential amplitude, the filter gain is 1 at 20 kHz
 vinp    srcp   0      dc {vicm} sin({vicm}  0.2 20k)
 vinn    srcn   0      dc {vicm} sin({vicm} -0.2 20k)

@@ -6,6 +6,10 @@ trimopen: filter with its trim pins left open
 * Filter xdut of the fixture is driven at code 3, the pulls' default.
 .include fixture.inc
 
+* KLU orders and factors the extracted filter's matrix several times faster
+* than Sparse, with the same figures; only a noise analysis needs Sparse.
+.option klu
+
 vinp    srcp   0      dc {vicm} ac 0.5
 vinn    srcn   0      dc {vicm} ac 0.5 180
 
@@ -28,6 +32,14 @@ xopen   inpo inno outpo outno ibiaso open0 open1 open2 vddo 0    aaf
 xopen   inpo inno outpo outno ibiaso open0 open1 open2 vddo 0    aaf4
 .endif
 
+* its operating-point starts, as those of xdut in the fixture
+.if (order == 2)
+.include aaf_open_nodesets.inc
+.endif
+.if (order == 4)
+.include aaf4_open_nodesets.inc
+.endif
+
 .control
 let supply = @vsup[dc]
 set vcorner = "$&supply"
@@ -48,7 +60,7 @@ alter @vsup[pwl] = [ 0 0 10u $vcorner ]
 alter @vtrim0[pwl] = [ 0 0 10u $level0 ]
 alter @vtrim1[pwl] = [ 0 0 10u $level1 ]
 alter @vtrim2[pwl] = [ 0 0 10u $level2 ]
-tran 20n 40u uic
+tran 100n 40u uic
 .include guard.inc
 
 * the open filter must have started as well

@@ -1,0 +1,93 @@
+* ==============================================================================
+* aaf4_nodesets.inc          Operating-point starts of the filter's named nets
+* ==============================================================================
+* Written by benches/nodesets.py from benches/opdump.sp at the corners
+* typ, slow_cold, fast_hot, fast_cold; regenerate with make nodesets, do not edit.
+* Each value is the quadratic in the supply through the corners' operating
+* points; a node set only starts Newton's method, so the solution stays the
+* circuit's own.
+
+.nodeset v(ibias)={0.5902 + (vdd-1.2)*(-1.0203 + 2.7566*(vdd-1.2))}
+.nodeset v(outn)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}
+.nodeset v(outp)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.cm1)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0043*(vdd-1.2))}
+.nodeset v(xdut.cm2)={0.6020 + (vdd-1.2)*(-0.0026 + 0.0043*(vdd-1.2))}
+.nodeset v(xdut.cm3)={0.6020 + (vdd-1.2)*(-0.0026 + 0.0043*(vdd-1.2))}
+.nodeset v(xdut.cm4)={0.6020 + (vdd-1.2)*(-0.0026 + 0.0043*(vdd-1.2))}
+.nodeset v(xdut.ib1)={0.4051 + (vdd-1.2)*(-0.3066 + 1.0458*(vdd-1.2))}
+.nodeset v(xdut.ib2)={0.4051 + (vdd-1.2)*(-0.3066 + 1.0458*(vdd-1.2))}
+.nodeset v(xdut.ib3)={0.4051 + (vdd-1.2)*(-0.3066 + 1.0458*(vdd-1.2))}
+.nodeset v(xdut.ib4)={0.4051 + (vdd-1.2)*(-0.3066 + 1.0458*(vdd-1.2))}
+.nodeset v(xdut.s1n)={0.6012 + (vdd-1.2)*(-0.0015 + 0.0038*(vdd-1.2))}
+.nodeset v(xdut.s1p)={0.6012 + (vdd-1.2)*(-0.0015 + 0.0038*(vdd-1.2))}
+.nodeset v(xdut.s2n)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0057*(vdd-1.2))}
+.nodeset v(xdut.s2p)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0057*(vdd-1.2))}
+.nodeset v(xdut.s3n)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0061*(vdd-1.2))}
+.nodeset v(xdut.s3p)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0061*(vdd-1.2))}
+.nodeset v(xdut.s4n)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0057*(vdd-1.2))}
+.nodeset v(xdut.s4p)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0057*(vdd-1.2))}
+.nodeset v(xdut.v1n)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.v1p)={0.6020 + (vdd-1.2)*(-0.0024 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.v2n)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.v2p)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.v3n)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.v3p)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}
+.nodeset v(xdut.vcm)={0.6000 + (vdd-1.2)*(-0.0000 + 0.0001*(vdd-1.2))}
+.nodeset v(xdut.xbias.ngate)={0.2856 + (vdd-1.2)*(-0.4609 + 1.2219*(vdd-1.2))}
+.nodeset v(xdut.xbias.ntmid)={0.2920 + (vdd-1.2)*(-0.3797 + 1.0463*(vdd-1.2))}
+.nodeset v(xdut.xbias.p1mid)={0.9390 + (vdd-1.2)*(0.6018 + 0.4728*(vdd-1.2))}
+.nodeset v(xdut.xbias.p2mid)={0.9390 + (vdd-1.2)*(0.6018 + 0.4728*(vdd-1.2))}
+.nodeset v(xdut.xbias.p3mid)={0.9390 + (vdd-1.2)*(0.6018 + 0.4728*(vdd-1.2))}
+.nodeset v(xdut.xbias.p4mid)={0.9390 + (vdd-1.2)*(0.6018 + 0.4728*(vdd-1.2))}
+.nodeset v(xdut.xbias.pbtop)={0.9844 + (vdd-1.2)*(0.6650 + 0.1386*(vdd-1.2))}
+.nodeset v(xdut.xbias.pcas)={0.5518 + (vdd-1.2)*(1.1143 + -0.7644*(vdd-1.2))}
+.nodeset v(xdut.xbias.pgate)={0.7751 + (vdd-1.2)*(1.5250 + -0.7147*(vdd-1.2))}
+.nodeset v(xdut.xbias.ptmid)={0.9410 + (vdd-1.2)*(0.6402 + 0.6956*(vdd-1.2))}
+.nodeset v(xdut.xop1.casn)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop1.casp)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop1.cmtail)={0.3346 + (vdd-1.2)*(0.5803 + -1.7499*(vdd-1.2))}
+.nodeset v(xdut.xop1.nbias)={0.2874 + (vdd-1.2)*(-0.4149 + 1.0801*(vdd-1.2))}
+.nodeset v(xdut.xop1.o1n)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
+.nodeset v(xdut.xop1.o1p)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
+.nodeset v(xdut.xop1.pcm)={0.7269 + (vdd-1.2)*(1.4558 + -0.3094*(vdd-1.2))}
+.nodeset v(xdut.xop1.pload)={0.7229 + (vdd-1.2)*(1.4617 + -0.3311*(vdd-1.2))}
+.nodeset v(xdut.xop1.su)={0.0123 + (vdd-1.2)*(0.0239 + -0.0421*(vdd-1.2))}
+.nodeset v(xdut.xop1.tail)={0.3763 + (vdd-1.2)*(0.4599 + -1.5861*(vdd-1.2))}
+.nodeset v(xdut.xop1.zn)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
+.nodeset v(xdut.xop1.zp)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
+.nodeset v(xdut.xop2.casn)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop2.casp)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop2.cmtail)={0.3346 + (vdd-1.2)*(0.5803 + -1.7499*(vdd-1.2))}
+.nodeset v(xdut.xop2.nbias)={0.2874 + (vdd-1.2)*(-0.4149 + 1.0801*(vdd-1.2))}
+.nodeset v(xdut.xop2.o1n)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop2.o1p)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop2.pcm)={0.7269 + (vdd-1.2)*(1.4558 + -0.3093*(vdd-1.2))}
+.nodeset v(xdut.xop2.pload)={0.7228 + (vdd-1.2)*(1.4618 + -0.3311*(vdd-1.2))}
+.nodeset v(xdut.xop2.su)={0.0123 + (vdd-1.2)*(0.0239 + -0.0421*(vdd-1.2))}
+.nodeset v(xdut.xop2.tail)={0.3769 + (vdd-1.2)*(0.4591 + -1.5843*(vdd-1.2))}
+.nodeset v(xdut.xop2.zn)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop2.zp)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop3.casn)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop3.casp)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop3.cmtail)={0.3346 + (vdd-1.2)*(0.5803 + -1.7499*(vdd-1.2))}
+.nodeset v(xdut.xop3.nbias)={0.2874 + (vdd-1.2)*(-0.4149 + 1.0801*(vdd-1.2))}
+.nodeset v(xdut.xop3.o1n)={0.8276 + (vdd-1.2)*(1.5519 + -1.1243*(vdd-1.2))}
+.nodeset v(xdut.xop3.o1p)={0.8276 + (vdd-1.2)*(1.5519 + -1.1243*(vdd-1.2))}
+.nodeset v(xdut.xop3.pcm)={0.7269 + (vdd-1.2)*(1.4558 + -0.3093*(vdd-1.2))}
+.nodeset v(xdut.xop3.pload)={0.7228 + (vdd-1.2)*(1.4618 + -0.3312*(vdd-1.2))}
+.nodeset v(xdut.xop3.su)={0.0123 + (vdd-1.2)*(0.0239 + -0.0421*(vdd-1.2))}
+.nodeset v(xdut.xop3.tail)={0.3769 + (vdd-1.2)*(0.4591 + -1.5840*(vdd-1.2))}
+.nodeset v(xdut.xop3.zn)={0.8276 + (vdd-1.2)*(1.5519 + -1.1243*(vdd-1.2))}
+.nodeset v(xdut.xop3.zp)={0.8276 + (vdd-1.2)*(1.5519 + -1.1243*(vdd-1.2))}
+.nodeset v(xdut.xop4.casn)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop4.casp)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
+.nodeset v(xdut.xop4.cmtail)={0.3346 + (vdd-1.2)*(0.5803 + -1.7499*(vdd-1.2))}
+.nodeset v(xdut.xop4.nbias)={0.2874 + (vdd-1.2)*(-0.4149 + 1.0801*(vdd-1.2))}
+.nodeset v(xdut.xop4.o1n)={0.8276 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop4.o1p)={0.8276 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop4.pcm)={0.7269 + (vdd-1.2)*(1.4558 + -0.3093*(vdd-1.2))}
+.nodeset v(xdut.xop4.pload)={0.7228 + (vdd-1.2)*(1.4618 + -0.3311*(vdd-1.2))}
+.nodeset v(xdut.xop4.su)={0.0123 + (vdd-1.2)*(0.0239 + -0.0421*(vdd-1.2))}
+.nodeset v(xdut.xop4.tail)={0.3769 + (vdd-1.2)*(0.4591 + -1.5843*(vdd-1.2))}
+.nodeset v(xdut.xop4.zn)={0.8276 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.nodeset v(xdut.xop4.zp)={0.8276 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
