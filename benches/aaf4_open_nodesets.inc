@@ -6,8 +6,8 @@
 * Each value is the quadratic in the supply through the corners' operating
 * points; a node set only starts Newton's method, so the solution stays the
 * circuit's own.
-* These are the nets of the trim-pins-open bench's second filter, at the
-* values of the fixture's filter at code 3.
+* These are the nets of the trim-pins-open bench's second filter,
+* at the values of the fixture's filter at code 3.
 
 .nodeset v(ibiaso)={0.5902 + (vdd-1.2)*(-1.0203 + 2.7566*(vdd-1.2))}
 .nodeset v(outno)={0.6020 + (vdd-1.2)*(-0.0025 + 0.0048*(vdd-1.2))}

@@ -6,7 +6,7 @@
 * Each value is the quadratic in the supply through the corners' operating
 * points; a node set only starts Newton's method, so the solution stays the
 * circuit's own.
-* These are the nets of the op-amp bench's op-amps A and B and their bias block,
+* These are the nets of the op-amp bench's op-amps A and B,
 * at the values of the fixture's filter at code 3.
 
 .nodeset v(bref)={0.5902 + (vdd-1.2)*(-1.0203 + 2.7566*(vdd-1.2))}

@@ -40,15 +40,17 @@ TOP_NETS = ("ibias", "outp", "outn")
 
 # Copies of the sets for other benches, by the nets that they rename: the
 # trim-pins-open bench's second filter, and the op-amp bench's op-amps A and
-# B with their bias block, which sit as op-amps 1 and 2 of the second-order
-# filter do. A net without a name there is left out.
+# B, which sit as op-amps 1 and 2 of the filter do. At order 2 the bias block
+# of that bench is the filter's own; at order 4 it is aaf's, with its outputs
+# held, so it gets none. A net without a name there is left out.
 COPIES = {
-    "open": {"orders": (2, 4), "prefixes": {"xdut.": "xopen."},
-             "nets": {"ibias": "ibiaso", "outp": "outpo", "outn": "outno"},
+    "open": {2: {"prefixes": {"xdut.": "xopen."}, "nets": {"ibias": "ibiaso", "outp": "outpo", "outn": "outno"}},
+             4: {"prefixes": {"xdut.": "xopen."}, "nets": {"ibias": "ibiaso", "outp": "outpo", "outn": "outno"}},
              "about": "the trim-pins-open bench's second filter"},
-    "opamp": {"orders": (2,), "prefixes": {"xdut.xop1.": "xa.", "xdut.xop2.": "xb.", "xdut.xbias.": "xbias."},
-              "nets": {"ibias": "bref", "xdut.ib1": "ib1", "xdut.ib2": "ib2"},
-              "about": "the op-amp bench's op-amps A and B and their bias block"},
+    "opamp": {2: {"prefixes": {"xdut.xop1.": "xa.", "xdut.xop2.": "xb.", "xdut.xbias.": "xbias."},
+                  "nets": {"ibias": "bref", "xdut.ib1": "ib1", "xdut.ib2": "ib2"}},
+              4: {"prefixes": {"xdut.xop1.": "xa.", "xdut.xop2.": "xb."}, "nets": {}},
+              "about": "the op-amp bench's op-amps A and B"},
 }
 
 RULE = "* " + "=" * 78
@@ -96,11 +98,11 @@ def nodeset_line(net, coefficients):
     return f".nodeset v({net})={{{c0:.4f} + (vdd-{SUPPLY_CENTRE})*({c1:.4f} + {c2:.4f}*(vdd-{SUPPLY_CENTRE}))}}"
 
 
-def renamed(net, copy):
+def renamed(net, copy, order=2):
     """The net of a copy that matches a net of xdut, or None."""
     if copy is None:
         return net
-    rules = COPIES[copy]
+    rules = COPIES[copy][order]
     if net in rules["nets"]:
         return rules["nets"][net]
     for prefix, replacement in rules["prefixes"].items():
@@ -135,7 +137,7 @@ def nodesets_text(order, dumps, copy=None):
     lines.append("")
     for net in nets:
         points = [(values[SUPPLY_NET], values[net]) for values in dumps.values()]
-        target = renamed(net, copy)
+        target = renamed(net, copy, order)
         if target is not None:
             lines.append(nodeset_line(target, fit(points)))
     return "\n".join(lines) + "\n"
@@ -171,7 +173,7 @@ def main(argv=None):
     for order in arguments.order or sorted(CONFIGS):
         try:
             dumps = run_corners(arguments.signoff, order, arguments.jobs)
-            copies = [None] + [copy for copy, rules in COPIES.items() if order in rules["orders"]]
+            copies = [None] + [copy for copy, rules in COPIES.items() if order in rules]
             texts = {file_name(order, copy): nodesets_text(order, dumps, copy) for copy in copies}
         except (RuntimeError, ValueError) as error:
             print(f"nodesets: {error}", file=sys.stderr)

@@ -77,10 +77,12 @@ xrlbp    bop    vgnd   0   rppd w=1u l=192u
 xrlbn    bon    vgnd   0   rppd w=1u l=192u
 
 
-* operating-point starts of A, B and their bias block, as op-amps 1 and 2 of
-* the second-order filter
+* operating-point starts of A and B, as op-amps 1 and 2 of the filter
 .if (order == 2)
 .include aaf_opamp_nodesets.inc
+.endif
+.if (order == 4)
+.include aaf4_opamp_nodesets.inc
 .endif
 
 .control

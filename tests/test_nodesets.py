@@ -68,12 +68,14 @@ def test_copies_rename_or_leave_out():
     assert nodesets.renamed("ibias", "open") == "ibiaso"
     assert nodesets.renamed("xdut.xop2.tail", "opamp") == "xb.tail"
     assert nodesets.renamed("xdut.ib1", "opamp") == "ib1"
+    assert nodesets.renamed("xdut.ib1", "opamp", 4) is None
+    assert nodesets.renamed("xdut.xbias.pgate", "opamp", 4) is None
     assert nodesets.renamed("xdut.s1p", "opamp") is None
     assert nodesets.renamed("xdut.s1p", None) == "xdut.s1p"
 
 
 @pytest.mark.parametrize("name", ["aaf_nodesets.inc", "aaf_open_nodesets.inc", "aaf_opamp_nodesets.inc",
-                                  "aaf4_nodesets.inc", "aaf4_open_nodesets.inc"])
+                                  "aaf4_nodesets.inc", "aaf4_open_nodesets.inc", "aaf4_opamp_nodesets.inc"])
 def test_committed_files_hold_node_sets(name):
     lines = [line for line in (ROOT / "benches" / name).read_text().splitlines() if line.startswith(".nodeset")]
     assert len(lines) > 20
