@@ -99,22 +99,26 @@ test: pytest signoff pending
 pytest: $(ENV)
 	$(PYTHON) -m pytest -q tests
 
-# Both filters run at once, aaf4 on more cores since its benches are the
-# longer, and the small block configurations beside them on one core each.
-# Every log is printed after all have ended.
+# Both filters run at once, aaf4, whose runs are the longer, first and on
+# more cores. The block configurations follow one another on one core beside
+# them, the op-amp's first, since it is the longest. Every log is printed
+# after all have ended.
 FILTERS    := signoff/aaf4.toml signoff/aaf.toml
-BESIDE     := $(filter-out $(FILTERS),$(CONFIGS))
+BESIDE     := signoff/opamp.toml $(filter-out $(FILTERS) signoff/opamp.toml,$(CONFIGS))
 JOBS_aaf4  := 5
 JOBS_aaf   := 3
 
+define signoff_run
+start=$$(date +%s); $(SIGNOFF) run $(1) -j $(2) > build/logs/$$(basename $(1) .toml).log 2>&1; \
+echo $$? > build/logs/$$(basename $(1) .toml).rc; \
+echo "$$(basename $(1) .toml): $$(( $$(date +%s) - start )) s" > build/logs/$$(basename $(1) .toml).time
+endef
+
 signoff: gds model extract-aafnet4
 	@mkdir -p build/logs
-	@for config in $(FILTERS) $(BESIDE); do \
-	  name=$$(basename $$config .toml); \
-	  case $$name in aaf4) jobs=$(JOBS_aaf4) ;; aaf) jobs=$(JOBS_aaf) ;; *) jobs=1 ;; esac; \
-	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; \
-	    echo "$$name: $$(( $$(date +%s) - start )) s" > build/logs/$$name.time ) & \
-	done; \
+	@( $(call signoff_run,signoff/aaf4.toml,$(JOBS_aaf4)) ) & \
+	( $(call signoff_run,signoff/aaf.toml,$(JOBS_aaf)) ) & \
+	( for config in $(BESIDE); do $(call signoff_run,$$config,1); done ) & \
 	wait; \
 	status=0; \
 	for config in $(FILTERS) $(BESIDE); do \

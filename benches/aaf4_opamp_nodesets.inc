@@ -33,3 +33,4 @@
 .nodeset v(xb.tail)={0.3769 + (vdd-1.2)*(0.4591 + -1.5843*(vdd-1.2))}
 .nodeset v(xb.zn)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
 .nodeset v(xb.zp)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
+.param ib_start={0.4051 + (vdd-1.2)*(-0.3066 + 1.0458*(vdd-1.2))}

@@ -40,16 +40,18 @@ TOP_NETS = ("ibias", "outp", "outn")
 
 # Copies of the sets for other benches, by the nets that they rename: the
 # trim-pins-open bench's second filter, and the op-amp bench's op-amps A and
-# B, which sit as op-amps 1 and 2 of the filter do. At order 2 the bias block
-# of that bench is the filter's own; at order 4 it is aaf's, with its outputs
-# held, so it gets none. A net without a name there is left out.
+# B, which sit as op-amps 1 and 2 of the filter do. At order 2 that bench has
+# the filter's bias block; at order 4 it holds the op-amps' ib pins, from
+# ib_start, the level of the filter's first op-amp. A net without a name
+# there is left out.
 COPIES = {
     "open": {2: {"prefixes": {"xdut.": "xopen."}, "nets": {"ibias": "ibiaso", "outp": "outpo", "outn": "outno"}},
              4: {"prefixes": {"xdut.": "xopen."}, "nets": {"ibias": "ibiaso", "outp": "outpo", "outn": "outno"}},
              "about": "the trim-pins-open bench's second filter"},
     "opamp": {2: {"prefixes": {"xdut.xop1.": "xa.", "xdut.xop2.": "xb.", "xdut.xbias.": "xbias."},
                   "nets": {"ibias": "bref", "xdut.ib1": "ib1", "xdut.ib2": "ib2"}},
-              4: {"prefixes": {"xdut.xop1.": "xa.", "xdut.xop2.": "xb."}, "nets": {}},
+              4: {"prefixes": {"xdut.xop1.": "xa.", "xdut.xop2.": "xb."}, "nets": {},
+                  "params": {"ib_start": "xdut.ib1"}},
               "about": "the op-amp bench's op-amps A and B"},
 }
 
@@ -140,6 +142,9 @@ def nodesets_text(order, dumps, copy=None):
         target = renamed(net, copy, order)
         if target is not None:
             lines.append(nodeset_line(target, fit(points)))
+    for parameter, net in (COPIES[copy][order].get("params", {}) if copy else {}).items():
+        points = [(values[SUPPLY_NET], values[net]) for values in dumps.values()]
+        lines.append(nodeset_line(net, fit(points)).replace(f".nodeset v({net})=", f".param {parameter}="))
     return "\n".join(lines) + "\n"
 
 

@@ -17,25 +17,21 @@ vinn    srcn   0      dc {vicm}
 * capacitors, so the code moves the offset by less than 1 uV (0.5 uV between
 * codes 0 and 3 at fast_cold), and the search is left out.
 
-* The offset is read at the operating point. A short transient from it then
-* shows that the point holds: the output must stay within 0.1 mV of it over
-* 2 us, three times the 0.64 us of 1 / (2 pi 250 kHz).
-op
-.include guard.inc
-let vos_v = v(outp) - v(outn)
-set vos_op = "$&vos_v"
-
+* The offset is read at the first point of a short transient, which is the
+* operating point. Over the 2 us that follow, three times 1 / (2 pi 250 kHz),
+* the output must stay within 0.1 mV of it, which shows that the point holds.
 tran 50n 2u
 .include guard.inc
 let vdiff = v(outp) - v(outn)
-let drift = vecmax(abs(vdiff - $vos_op))
+let vos_v = vdiff[0]
+let drift = vecmax(abs(vdiff - vos_v))
 if drift gt 0.1e-3
   let drift_uv = 1e6 * drift
   echo "offset: the output moved $&drift_uv uV from its operating point in 2 us, no figure"
   quit
 end
 
-let vos_mv = 1e3 * $vos_op
+let vos_mv = 1e3 * vos_v
 echo "vos_mv = $&vos_mv"
 .endc
 

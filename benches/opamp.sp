@@ -22,18 +22,28 @@ vinn     srcn   0      dc {vicm}
 vdda     vdda   0      dc {vdd}
 vddb     vddb   0      dc {vdd}
 vddx     vddx   0      dc {vdd}
-ibs      vddx   bref   dc {ibias}
 vgnd     vgnd   0      dc {vicm}
 vcmb     vcmb   0      dc {vicm}
 
-xbias    bref ib1 ib2 trim0 trim1 trim2 vddx 0        bias
+* operating-point starts of A and B, as op-amps 1 and 2 of the filter
+.if (order == 2)
+.include aaf_opamp_nodesets.inc
+.endif
+.if (order == 4)
+.include aaf4_opamp_nodesets.inc
+.endif
 
 * aaf4 biases its op-amps its own way, so at order 4 A and B are held at the
-* ib level of the filter's first op-amp, set after the trim search, and the
-* bias block's outputs run into these sources.
+* ib level of the filter's first op-amp, set after the trim search, and start
+* from the level that the node sets give for it. aaf's bias block stays out:
+* with its outputs held, it took every operating point into gmin stepping.
+.if (order == 2)
+ibs      vddx   bref   dc {ibias}
+xbias    bref ib1 ib2 trim0 trim1 trim2 vddx 0        bias
+.endif
 .if (order == 4)
-vib1     ib1    0      dc {vicm}
-vib2     ib2    0      dc {vicm}
+vib1     ib1    0      dc {ib_start}
+vib2     ib2    0      dc {ib_start}
 .endif
 
 * ------------------------------------------------------------------------------
@@ -76,14 +86,6 @@ cwirebn  bon    0      60f
 xrlbp    bop    vgnd   0   rppd w=1u l=192u
 xrlbn    bon    vgnd   0   rppd w=1u l=192u
 
-
-* operating-point starts of A and B, as op-amps 1 and 2 of the filter
-.if (order == 2)
-.include aaf_opamp_nodesets.inc
-.endif
-.if (order == 4)
-.include aaf4_opamp_nodesets.inc
-.endif
 
 .control
 set num_threads=1
@@ -245,7 +247,7 @@ if order eq 4
   alter @vib1[pwl] = [ 0 0 10u $iblevel ]
   alter @vib2[pwl] = [ 0 0 10u $iblevel ]
 end
-tran 20n 40u uic
+tran 100n 40u uic
 let cmerr = abs((v(bop) + v(bon)) / 2 - v(vcmb))
 let last = length(time) - 1
 meas tran tcross when cmerr=5m cross=last
