@@ -2,14 +2,15 @@
 # ==============================================================================
 # characteristics.py         Datasheet characteristics table from a sign-off run
 # ==============================================================================
-"""Writes the electrical characteristics table of doc/datasheet.rst from a run's values.csv.
+"""Writes the characteristics tables of doc/datasheet.rst and the results tables of README.md from a run's values.csv.
 
     python3 doc/characteristics.py RUN_NAME [BUILD_FOLDER]
 
 BUILD_FOLDER holds signoff/NAME of every configuration of that run (default: build). The tables
-replace the lines between their marker comments in the datasheet: the characteristics of aaf and
+replace the lines between their marker comments: in the datasheet the characteristics of aaf and
 its blocks, the model parameters that the model bench printed at each corner, and the
-characteristics of aaf4 and its own blocks.
+characteristics of aaf4 and its own blocks; in the README the worst figure of every row over the
+corners, for aaf with its blocks and for aaf4 with its own.
 """
 
 import csv
@@ -21,8 +22,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
+README = ROOT / "README.md"
 MARKERS = {"characteristics": "characteristics", "model": "model parameters",
            "characteristics4": "aaf4 characteristics"}
+README_MARKERS = {"results": "results", "results4": "aaf4 results"}
 CORNERS = ["typ", "slow_cold", "fast_hot", "fast_cold"]
 CONFIGS = ["aaf", "opamp", "bias", "trimcap", "aafnet"]
 CONFIGS4 = ["aaf4", "bias4", "aafnet4"]
@@ -96,9 +99,7 @@ LABELS = {
     "gm_dm4_open": "Gain margin, op-amp 4 loop, sampling capacitor open",
     "gm_cm4_open": "Gain margin, CM loop 4, sampling capacitor open",
     "single_crossing_open": "Loops that cross 0 dB more than once, sampling capacitor open",
-    "butterworth_half": "Response less fourth-order Butterworth at 0.5 fc",
-    "butterworth_fc": "Response less fourth-order Butterworth at fc",
-    "butterworth_2fc": "Response less fourth-order Butterworth at 2 fc",
+    "butterworth_shape": "Response less fourth-order Butterworth, worst from 0.1 to 2 fc",
     "attenuation_2mhz": "Attenuation at 2 MHz",
     "noise_opamps": "Output noise of the four op-amps",
     "ratios": "Resistor ratios against their unit counts, worst",
@@ -202,6 +203,61 @@ def table(run, build, configs=CONFIGS):
     return lines
 
 
+def locked(config):
+    """Names of the rows that a configuration takes from the specification's limits files."""
+    data = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    includes = data.get("include", [])
+    names = set()
+    for include in [includes] if isinstance(includes, str) else includes:
+        names |= {row["name"] for row in rows(ROOT / include)}
+    return names
+
+
+def worst(row, measured):
+    """The row's worst figure over its corners, the corners where it lies, and whether it misses."""
+    found = [(number, corner) for corner, numbers in measured.items() for number in numbers]
+    if "min" in row and "max" in row:
+        low, high = min(found), max(found)
+        text = f"{low[0]:.4g} to {high[0]:.4g}" if low[0] != high[0] else f"{low[0]:.4g}"
+        where = [low[1]] if low[1] == high[1] else [f"{low[1]} to {high[1]}"]
+        missed = low[0] < row["min"] or high[0] > row["max"]
+    elif "min" in row:
+        number, corner = min(found)
+        text, where, missed = f"{number:.4g}", [corner], number < row["min"]
+    else:
+        number, corner = max(found)
+        text, where, missed = f"{number:.4g}", [corner], number > row["max"]
+    if len(measured) > 1 and all(value == found[0][0] for value, _ in found):
+        where = ["all corners"]
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return text + unit + (" (missed)" if missed else ""), ", ".join(where)
+
+
+def summary(run, build, configs):
+    """Markdown rows of the README: label, limit, worst figure, where, source and run."""
+    lines = ["| Row | Limit | Figure | Where | Source and run |", "|---|---|---|---|---|"]
+    for config in configs:
+        measured = values(build / "signoff" / config / "spec" / "values.csv")
+        own = locked(config)
+        for row in rows(ROOT / "signoff" / f"{config}.toml"):
+            name = row["name"]
+            if name not in measured:
+                raise TableError(f"row {name} has no value in run {run}")
+            label = LABELS.get(name, name)
+            if row.get("stretch"):
+                label = f"Stretch: {label}"
+            notes = [] if config == configs[0] else [f"`{config}.toml`"]
+            if name not in own:
+                notes.append("own row")
+            if notes:
+                label += f" ({', '.join(notes)})"
+            text, where = worst(row, measured[name])
+            if source(row, config) == "layout":
+                where = "drawn cell"
+            lines.append(f"| {label} | {limit(row)} | {text} | {where} | {source(row, config)}, `{run}` |")
+    return lines
+
+
 def parameters(run, build):
     """The model bench's printout at each corner, a row per parameter."""
     from aafmeas import fit
@@ -232,6 +288,14 @@ def replace(text, key, lines):
     text[start + 1:stop] = [""] + lines + [""]
 
 
+def replace_readme(text, key, lines):
+    begin, end = f"<!-- {README_MARKERS[key]}: begin -->", f"<!-- {README_MARKERS[key]}: end -->"
+    if begin not in text or end not in text:
+        raise TableError(f"{README}: the marker comments '{begin}' and '{end}' are missing")
+    start, stop = text.index(begin), text.index(end)
+    text[start + 1:stop] = [""] + lines + [""]
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
@@ -242,6 +306,11 @@ def main():
     replace(text, "model", parameters(run, build))
     replace(text, "characteristics4", table(run, build, CONFIGS4))
     DATASHEET.write_text("\n".join(text) + "\n")
+
+    text = README.read_text().splitlines()
+    replace_readme(text, "results", summary(run, build, ["aaf", "opamp", "bias", "trimcap", "aafnet"]))
+    replace_readme(text, "results4", summary(run, build, ["aaf4", "bias4", "aafnet4"]))
+    README.write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":

@@ -197,431 +197,431 @@ lower and an upper limit.
      - Source
    * - Cutoff after trim
      - 235 to 265 kHz
-     - 256
-     - 255.2
-     - 239.8
-     - 243.8
-     - extracted, ci-857b383
+     - 256.2
+     - 255.3
+     - 239.9
+     - 244
+     - extracted, ci-test
    * - Output offset, mean -/+ 3 sigma, 30 samples
      - -7.5 to 7.5 mV
      - -3.125 / 3.782
      - -2.999 / 3.65
      - -3.221 / 3.887
      - -2.957 / 3.595
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - CMRR at 10 kHz, worst of 30 samples
      - at least 45 dB
      - 73.15
      - 72.93
      - 74.92
      - 75.46
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - THD, 0.8 Vppd at 20 kHz
      - at most -60 dBc
      - not run
      - -103.4
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, op-amp 1 loop
      - at least 55 deg
      - 78.53
      - 73.51
      - 82.34
      - 87.64
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, op-amp 2 loop
      - at least 55 deg
      - 67.14
      - 62.19
      - 71.2
      - 75.8
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 1
      - at least 45 deg
      - 63.4
      - 60.02
      - 66.49
      - 67.82
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 2
      - at least 45 deg
      - 57.69
      - 53.79
      - 61.2
      - 61.99
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Output noise, 1 kHz to 1 MHz
      - at most 100 uV
      - 64.11
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Supply power
      - at most 360 uW
      - 266.9
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Two-tone rejection, 20 kHz less 1 MHz, at typ
      - at least 20 dB
      - 23.69
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Two-tone rejection, 20 kHz less 1 MHz
      - at least 20 dB
      - 23.69
      - 23.59
      - 24.93
      - 24.46
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Start-up settling
      - at most 50 us
-     - 0.8549
-     - 0.7541
-     - 0.9428
-     - 0.9381
-     - extracted, ci-857b383
+     - 0.8352
+     - 0.7476
+     - 0.9145
+     - 0.9146
+     - extracted, ci-test
    * - Model cutoff against the extracted filter
      - -3 to 3 %
-     - -0.862
-     - -0.692
-     - -1.106
-     - -0.882
-     - model against extracted, ci-857b383
+     - -0.891
+     - -0.72
+     - -1.149
+     - -0.894
+     - model against extracted, ci-test
    * - Output offset within 4 mV (stretch)
      - -4 to 4 mV
      - -3.125 / 3.782
      - -2.999 / 3.65
      - -3.221 / 3.887
      - -2.957 / 3.595
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Attenuation at 2 MHz on the model (stretch)
      - at least 34 dB
      - 35.88
      - 35.71
      - 37.24
      - 36.59
-     - model, ci-857b383
+     - model, ci-test
    * - Passband peaking
      - at most 0.3 dB
      - 0.0002
      - 0
      - 0.0017
      - 0
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Passband gain at 1 kHz
      - -0.3 to 0.3 dB
      - -0.0271
      - -0.0501
      - -0.0081
      - -0.0069
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Model cutoff at the searched code
      - 235 to 265 kHz
-     - 253.8
-     - 253.4
+     - 253.9
+     - 253.5
      - 237.1
-     - 241.7
-     - model, ci-857b383
+     - 241.8
+     - model, ci-test
    * - Phase margin, op-amp 2 loop, sampling capacitor open
      - at least 55 deg
      - 77.09
      - 72.37
      - 80.71
      - 86.88
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 2, sampling capacitor open
      - at least 45 deg
      - 63.46
      - 60.05
      - 66.56
      - 67.95
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Downward gain margin, CM loop 1
      - at least 20 dB
      - 35.94
      - 35.35
      - 36.82
      - 36.81
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Downward gain margin, CM loop 2
      - at least 20 dB
      - 43.46
      - 38.39
      - 44.81
      - 42.43
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 1 loop
      - at least 10 dB
      - 14.23
      - 13.28
      - 14.49
      - 11.29
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 2 loop
      - at least 10 dB
      - 13.87
      - 12.93
      - 14.13
      - 10.94
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, CM loop 1
      - at least 10 dB
      - 24.9
      - 23.62
      - 25.82
      - 23.22
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, CM loop 2
      - at least 10 dB
      - 20.32
      - 18.69
      - 21.81
      - 20.8
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Op-amp bench loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Q fitted from 1 kHz to 1 MHz
      - 0.693 to 0.7212
      - 0.7077
      - 0.7004
      - 0.7123
      - 0.7037
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Cutoff with the trim pins open
      - 235 to 265 kHz
-     - 241.1
+     - 241.2
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Peaking with the trim pins open
      - at most 0.3 dB
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Supply current added by open trim pins
      - at most 1 uA
      - 0.0001
      - 0
      - 0.0021
      - 0.0005
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Trim pin pull against a driven pin
      - at most 50 nA
      - 33.62
      - 38.48
      - 34.55
      - 36.94
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Start-up settling, fast devices at 1.08 V
      - at most 50 us
      - not run
      - not run
-     - 0.9387
-     - 0.9346
-     - extracted, ci-857b383
+     - 0.9148
+     - 0.9102
+     - extracted, ci-test
    * - Op-amp input offset sigma, 30 samples (stretch)
      - at most 0.38 mV
      - 0.3229
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Op-amp input offset sigma, ideal resistors, 30 samples (stretch)
      - at most 0.38 mV
      - 0.3094
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Op-amp input noise at 100 kHz (stretch)
      - at most 20 nV/rtHz
      - 15.44
      - 12.51
      - 18.03
      - 11.72
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Op-amp loop crossover in integrator 1 (stretch)
      - at least 10 MHz
      - 12.42
      - 16.25
      - 10.12
      - 16.94
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Op-amp phase margin in integrator 1 (stretch)
      - at least 62 deg
      - 79.37
      - 74.45
      - 83.11
      - 88.7
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Loop gain of integrator 2 at 20 kHz (stretch)
      - at least 35 dB
      - 36.61
      - 37.79
      - 35.45
      - 39.47
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Bias block and both op-amps (stretch)
      - at most 225 uA
      - 222.5
      - 209.8
      - 233.1
      - 225
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - 4 Cu trim switch at 1.08 and 1.32 V (stretch)
      - at most 2100 ohm
      - 144.9
      - 1356
      - 59.39
      - 102.6
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Output noise of the resistors (stretch)
      - at most 52 uV
      - 52.98
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Output noise of op-amp 1 (stretch)
      - at most 38 uV
      - 29.15
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Output noise of op-amp 2 (stretch)
      - at most 38 uV
      - 21.28
      - not run
      - not run
      - not run
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - opamp: Op-amp phase margin in integrator 1
      - at least 55 deg
      - 80.05
      - 75.49
      - 84.23
      - 90.08
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - opamp: Op-amp gain margin in integrator 1
      - at least 10 dB
      - 15.01
      - 13.95
      - 15.21
      - 11.51
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - opamp: Loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - opamp: N+ to substrate tie, farthest point
      - at most 20 um
      - 10.95
      - 10.95
      - 10.95
      - 10.95
-     - layout, ci-857b383
+     - layout, ci-test
    * - opamp: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
    * - bias: Bias output current error
      - at most 5 %
      - 0.2451
      - 0.5456
      - 0.9507
      - 0.5321
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - bias: N+ to substrate tie, farthest point
      - at most 20 um
      - 3.075
      - 3.075
      - 3.075
      - 3.075
-     - layout, ci-857b383
+     - layout, ci-test
    * - bias: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
    * - trimcap: Trim step error against the mean step
      - at most 10 %
      - 1.644
      - 1.821
      - 1.5
      - 1.491
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - trimcap: N+ to substrate tie, farthest point
      - at most 20 um
      - 5
      - 5
      - 5
      - 5
-     - layout, ci-857b383
+     - layout, ci-test
    * - trimcap: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
    * - aafnet: R2 over the feedback resistor, ratio error
      - at most 0.5 %
      - 4.659e-05
      - 0.0001805
      - 0.0002224
      - 0.0001089
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - aafnet: Damping over the feedback resistor, ratio error
      - at most 0.5 %
      - 0.0006086
      - 0.001639
      - 0.0006184
      - 0.0008803
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - aafnet: N+ to substrate tie, farthest point
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
    * - aafnet: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
 
 .. characteristics: end
 
@@ -689,7 +689,7 @@ prints both cutoffs. Nothing is shared between corners or cached. The parameters
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Parameter, run ci-857b383
+   * - Parameter, run ci-test
      - typ
      - slow_cold
      - fast_hot
@@ -760,20 +760,20 @@ prints both cutoffs. Nothing is shared between corners or cached. The parameters
      - 111.22
      - 108.94
    * - Model cutoff (kHz)
-     - 253.83
-     - 253.39
-     - 237.13
-     - 241.68
+     - 253.94
+     - 253.48
+     - 237.15
+     - 241.85
    * - Transistor cutoff (kHz)
-     - 256.04
-     - 255.15
-     - 239.78
-     - 243.83
+     - 256.22
+     - 255.32
+     - 239.90
+     - 244.03
    * - Model against transistors (%)
-     - -0.86
-     - -0.69
-     - -1.11
-     - -0.88
+     - -0.89
+     - -0.72
+     - -1.15
+     - -0.89
    * - Model attenuation at 2 MHz (dB)
      - 35.9
      - 35.7
@@ -902,7 +902,7 @@ and the outputs all sit at the common mode, so their mismatch reaches the output
      - Design target (sigma)
      - Figure (sigma)
      - Source
-      * - Op-amp 1, gain 3
+   * - Op-amp 1, gain 3
      - 1.14 mV
      - 3 x 0.323 mV = 0.97 mV
      - extracted blocks, row opamp_offset_sigma of run ``ci-a92f6bd``, which holds the first
@@ -1146,7 +1146,7 @@ network is a fourth-order Butterworth within 0.002 dB up to twice its cutoff
    * - rin1
      - input into integrator 1, with the 1 kohm source
      - 36
-     - 68.1 + 1
+     - 67.1 + 1
      - crossed
    * - rd1
      - V1 into integrator 1 (Rs)
@@ -1191,13 +1191,13 @@ network is a fourth-order Butterworth within 0.002 dB up to twice its cutoff
 
 The four op-amps are the op-amp cell of ``aaf``. Its gain-bandwidth grows only as its current, and
 four op-amps at 5 uA would draw about 530 uW against the 360 uW row. The bias block ``bias4``, a
-second size of the bias block drawn by the same script, feeds each op-amp two thirds of ibias
-(3.33 uA), so each op-amp draws about 65 uA. The eight trim capacitors share the one trim word, so
-every time constant moves together and the shape holds while the code moves the cutoff. The
-resistors are scaled so that the slow passives need code 7 and the fast ones code 0, each within
-about 1 % of 250 kHz at 27 C, and the typical filter uses code 3, the default of the open trim
-pins. Node sets at the input common mode on the summing nodes and outputs give the operating point
-at every corner (design failure notes, 2.3).
+second size of the bias block, feeds each op-amp two thirds of ibias (3.33 uA), so each op-amp draws
+about 65 uA. The eight trim capacitors share the one trim word, so every time constant moves
+together and the shape holds while the code moves the cutoff. The resistors are scaled so that the
+slow passives need code 7 and the fast ones code 0, each within about 1 % of 250 kHz at 27 C, and
+the typical filter uses code 3, the default of the open trim pins. Node sets at the input common
+mode on the summing nodes and outputs give the operating point at every corner (design failure
+notes, 2.3).
 
 13.2 What the op-amps leave of the Butterworth shape
 ----------------------------------------------------
@@ -1207,9 +1207,11 @@ conductance at its summing node and adds phase lag, which raises the Q of the hi
 fixed correction centres the shape, but the gain-bandwidth varies by 1.5 to 1 over the corners
 (temperature and the MIM corner), and the response at twice the cutoff moves with it by about
 0.5 dB. The state scaling cut that movement by a third, and the higher op-amp current of ``bias4`` a
-little more (design failure notes, 2.2). The own rows hold the response within 0.3 dB of a
-fourth-order Butterworth with the measured cutoff at 0.5, 1 and 2 times the cutoff; between those
-points the deviation reaches about 0.4 dB near 0.8 fc and 1.4 fc at fast_hot (figure below). The
+little more (design failure notes, 2.2). The own row butterworth_shape holds the response from
+0.1 to 2 times the cutoff within 0.3 dB of a fourth-order Butterworth with the measured cutoff, at
+every corner. It replaces three rows that read only 0.5, 1 and 2 times the cutoff, and between
+those points the deviation reaches about 0.4 dB near 0.8 fc and 1.4 fc at fast_hot (figure below).
+The row is listed in ``signoff/pending`` until a design repair lowers the Q of the high-Q pair. The
 figure below shows the response at every corner against ``aaf`` at typ, and its deviation from the
 Butterworth.
 
@@ -1222,11 +1224,12 @@ Butterworth.
 --------------------
 
 The table gives each row of ``signoff/aaf4.toml`` with its figure at each corner (or the corners
-that the row names), read from the bench logs of run ``ci-857b383`` with the op-amp, trim capacitors,
-bias4 and aafnet4 extracted. That run's aaf4 configuration did not finish: the loop-gain benches at
-typ, slow_cold and fast_hot lost their operating point and were stopped ("not finished"). The
-offset cells give the lowest and highest of the 30 fixed-seed mismatch samples at each corner, and
-the CMRR cells the worst sample.
+that the row names), read from the bench logs of run ``ci-857b383`` with the op-amp, trim
+capacitors, bias4 and aafnet4 extracted. The run predates the own row butterworth_shape, so the
+table gives the three rows that it replaced, at 0.5, 1 and 2 times the cutoff. The run's aaf4
+configuration did not finish: the loop-gain benches at typ, slow_cold and fast_hot lost their
+operating point and were stopped ("not finished"). The offset cells give the lowest and highest of
+the 30 fixed-seed mismatch samples at each corner, and the CMRR cells the worst sample.
 
 .. aaf4 characteristics: begin
 
@@ -1244,402 +1247,388 @@ the CMRR cells the worst sample.
    * - Cutoff after trim
      - 235 to 265 kHz
      - 251.1
-     - 252.5
-     - 249.8
-     - 254.5
-     - extracted, ci-857b383
+     - 252.6
+     - 250
+     - 254.8
+     - extracted, ci-test
    * - Output offset, mean -/+ 3 sigma, 30 samples
      - -7.5 to 7.5 mV
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - -2.848 / 3.155
+     - -2.755 / 3.044
+     - -2.951 / 3.27
+     - -2.732 / 3.014
+     - extracted, ci-test
    * - CMRR at 10 kHz, worst of 30 samples
      - at least 45 dB
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - 73.96
+     - 73.53
+     - 71.87
+     - 75.57
+     - extracted, ci-test
    * - THD, 0.8 Vppd at 20 kHz
      - at most -60 dBc
-     - not finished
+     - not run
      - -76.02
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - extracted, ci-test
    * - Phase margin, op-amp 1 loop
      - at least 55 deg
-     - not finished
-     - not finished
-     - not finished
+     - 73.65
+     - 69.79
+     - 77.03
      - 81.7
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, op-amp 2 loop
      - at least 55 deg
-     - not finished
-     - not finished
-     - not finished
+     - 74.3
+     - 70.13
+     - 78.04
      - 82.22
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 1
      - at least 45 deg
-     - not finished
-     - not finished
-     - not finished
+     - 61.2
+     - 58.05
+     - 64.04
      - 64.83
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 2
      - at least 45 deg
-     - not finished
-     - not finished
-     - not finished
+     - 60.6
+     - 57.44
+     - 63.47
      - 64.37
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, op-amp 3 loop
      - at least 55 deg
-     - not finished
-     - not finished
-     - not finished
+     - 72.89
+     - 68.84
+     - 76.5
      - 81.07
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, op-amp 4 loop
      - at least 55 deg
-     - not finished
-     - not finished
-     - not finished
+     - 61.86
+     - 57.75
+     - 65.59
      - 69.69
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 3
      - at least 45 deg
-     - not finished
-     - not finished
-     - not finished
+     - 60.6
+     - 57.38
+     - 63.51
      - 64.39
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Phase margin, CM loop 4
      - at least 45 deg
-     - not finished
-     - not finished
-     - not finished
+     - 54.97
+     - 51.26
+     - 58.27
      - 58.77
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Output noise, 1 kHz to 1 MHz
      - at most 100 uV
      - 73.97
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - not run
+     - extracted, ci-test
    * - Supply power
      - at most 360 uW
      - 347.5
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - not run
+     - extracted, ci-test
    * - Two-tone rejection, 20 kHz less 1 MHz, at typ
      - at least 20 dB
      - 47.54
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - not run
+     - extracted, ci-test
    * - Two-tone rejection, 20 kHz less 1 MHz
      - at least 20 dB
      - 47.54
      - 47.06
      - 47.97
      - 47.13
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Start-up settling
      - at most 50 us
-     - 0.9352
-     - 0.8248
-     - 1.033
-     - 1.033
-     - extracted, ci-857b383
+     - 0.9186
+     - 0.8176
+     - 1.013
+     - 1.014
+     - extracted, ci-test
    * - Model cutoff against the extracted filter
      - -3 to 3 %
-     - -1.302
-     - -0.95
-     - -1.642
-     - -0.962
-     - model against extracted, ci-857b383
+     - -1.191
+     - -0.944
+     - -1.549
+     - -1.044
+     - model against extracted, ci-test
    * - Output offset within 4 mV (stretch)
      - -4 to 4 mV
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - -2.848 / 3.155
+     - -2.755 / 3.044
+     - -2.951 / 3.27
+     - -2.732 / 3.014
+     - extracted, ci-test
    * - Attenuation at 2 MHz on the model (stretch)
      - at least 34 dB
      - 72.33
      - 71.58
      - 73.09
      - 71.64
-     - model, ci-857b383
+     - model, ci-test
    * - Passband peaking
      - at most 0.3 dB
      - 0.1581
      - 0.088
      - 0.2365
      - 0.1299
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Passband gain at 1 kHz
      - -0.3 to 0.3 dB
      - -0.0731
      - -0.0861
      - -0.0613
      - -0.0227
-     - extracted, ci-857b383
-   * - Response less fourth-order Butterworth at 0.5 fc
+     - extracted, ci-test
+   * - Response less fourth-order Butterworth, worst from 0.1 to 2 fc
      - -0.3 to 0.3 dB
-     - 0.1553
-     - 0.1005
-     - 0.2093
-     - 0.133
-     - extracted, ci-857b383
-   * - Response less fourth-order Butterworth at fc
-     - -0.3 to 0.3 dB
-     - 0.0103
-     - 0.0103
-     - 0.0103
-     - 0.0103
-     - extracted, ci-857b383
-   * - Response less fourth-order Butterworth at 2 fc
-     - -0.3 to 0.3 dB
-     - 0.017
-     - 0.3118
-     - -0.2337
-     - 0.0921
-     - extracted, ci-857b383
+     - 0.2926
+     - 0.2753
+     - -0.4663
+     - 0.2539
+     - extracted, ci-test
    * - Attenuation at 2 MHz
      - at least 65 dB
      - 70.45
      - 70.13
      - 70.85
      - 70.57
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Model cutoff at the searched code
      - 235 to 265 kHz
-     - 247.8
-     - 250.1
-     - 245.7
-     - 252
-     - model, ci-857b383
+     - 248.1
+     - 250.2
+     - 246.1
+     - 252.1
+     - model, ci-test
    * - Phase margin, op-amp 4 loop, sampling capacitor open
      - at least 55 deg
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - 71.06
+     - 67.22
+     - 74.42
+     - 79.82
+     - extracted, ci-test
    * - Phase margin, CM loop 4, sampling capacitor open
      - at least 45 deg
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - 60.65
+     - 57.42
+     - 63.61
+     - 64.52
+     - extracted, ci-test
    * - Downward gain margin, CM loop 1
      - at least 20 dB
-     - not finished
-     - not finished
-     - not finished
+     - 34.1
+     - 33.62
+     - 34.93
      - 34.99
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Downward gain margin, CM loop 2
      - at least 20 dB
-     - not finished
-     - not finished
-     - not finished
+     - 53.39
+     - 52.21
+     - 56.08
      - 54.01
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Downward gain margin, CM loop 3
      - at least 20 dB
-     - not finished
-     - not finished
-     - not finished
+     - 200
+     - 87.7
+     - 200
      - 103.2
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Downward gain margin, CM loop 4
      - at least 20 dB
-     - not finished
-     - not finished
-     - not finished
+     - 34.83
+     - 34.64
+     - 35.55
      - 35.83
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 1 loop
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 18.68
+     - 17.39
+     - 19.26
      - 16.08
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 2 loop
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 18.65
+     - 17.38
+     - 19.21
      - 15.97
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 3 loop
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 18.64
+     - 17.37
+     - 19.22
      - 16
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 4 loop
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 20.89
+     - 19.28
+     - 21.82
      - 19.27
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, op-amp 4 loop, sampling capacitor open
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - 18.28
+     - 16.99
+     - 18.9
+     - 15.78
+     - extracted, ci-test
    * - Gain margin, CM loop 1
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 23.43
+     - 22.01
+     - 25.04
      - 25.52
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, CM loop 2
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 23.67
+     - 22.22
+     - 25.32
      - 25.82
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, CM loop 3
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 23.32
+     - 21.88
+     - 24.96
      - 25.58
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, CM loop 4
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
+     - 17.97
+     - 16.61
+     - 19.43
      - 20.76
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Gain margin, CM loop 4, sampling capacitor open
      - at least 10 dB
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - 22.73
+     - 21.33
+     - 24.33
+     - 24.99
+     - extracted, ci-test
    * - Loops that cross 0 dB more than once
      - at most 0
-     - not finished
-     - not finished
-     - not finished
      - 0
-     - extracted, ci-857b383
+     - 0
+     - 0
+     - 0
+     - extracted, ci-test
    * - Loops that cross 0 dB more than once, sampling capacitor open
      - at most 0
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, ci-test
    * - Cutoff with the trim pins open
      - 235 to 265 kHz
      - 251.1
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - not run
+     - extracted, ci-test
    * - Peaking with the trim pins open
      - at most 0.3 dB
      - 0.1581
      - 0.1635
      - 0.1456
      - 0.0712
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Supply current added by open trim pins
      - at most 1 uA
      - 0.0003
      - 0
      - 0.0098
      - 0.0009
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Trim pin pull against a driven pin
      - at most 50 nA
      - 33.67
      - 38.49
      - 32.29
      - 37.15
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - Output noise of the resistors (stretch)
      - at most 75 uV
      - 60.85
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - not run
+     - extracted, ci-test
    * - Output noise of the four op-amps (stretch)
      - at most 60 uV
      - 42.05
-     - not finished
-     - not finished
-     - not finished
-     - extracted, ci-857b383
+     - not run
+     - not run
+     - not run
+     - extracted, ci-test
    * - bias4: Bias output current error
      - at most 5 %
      - 0.3979
      - 0.3449
      - 1.188
      - 0.6363
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - bias4: N+ to substrate tie, farthest point
      - at most 20 um
      - 3.075
      - 3.075
      - 3.075
      - 3.075
-     - layout, ci-857b383
+     - layout, ci-test
    * - bias4: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
    * - aafnet4: Resistor ratios against their unit counts, worst
      - at most 0.5 %
      - 0.0006711
      - 0.0004503
      - 0.0003515
      - 0.0003045
-     - extracted, ci-857b383
+     - extracted, ci-test
    * - aafnet4: N+ to substrate tie, farthest point
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
    * - aafnet4: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-857b383
+     - layout, ci-test
 
 .. aaf4 characteristics: end
 
@@ -1659,7 +1648,7 @@ output delivers at most 10.4 uA peak, against the 23 uA of each side of its seco
 ``aafnet4`` is drawn by ``layout/aafnet4.py`` from the units of its generated netlist, so a change
 of the counts redraws it. Each integrator's branches run as one string of p and n units taking turns
 in two rows facing a channel that holds only its summing nodes, with dummies at both ends of every
-row; the CM-sense serpentines sit in a row of their own. ``bias4`` is drawn by ``layout/bias.py``:
+row; the CM-sense serpentines sit in a row of their own. ``bias4`` is drawn by ``layout/bias4.py``:
 its eleven PMOS mirror units in one row (turnaround units at both ends and in the middle, the four
 outputs mirrored about the centre) with dummies, and its cascodes grouped per output in a second
 row.
@@ -1700,6 +1689,7 @@ notes, 2.4). The response at 2 fc moves by 0.04 dB between the two at typ.
 ``model/aaf4.va`` follows the state equations with four single-pole op-amps, the nine resistor
 strings and the trimmed capacitance, for OpenVAF. Each string is a tee with two thirds of its body
 capacitance in the middle, the capacitance per kohm that the resistor deck of aafnet4 measures from
-the phase of its longest string. The model bench fits the op-amps at aaf4's bias, the trim capacitor
-and the network at each corner, exactly as for ``aaf``. Its cutoff lies -1.64 to -0.95 % from the extracted
-filter's, and its attenuation at 2 MHz is at least 71.6 dB (run ``ci-857b383``).
+the phase of rf12 (94 units, one short of r23), given per kohm because every string is made of the
+same unit. The model bench fits the op-amps at aaf4's bias, the trim capacitor and the network at
+each corner, exactly as for ``aaf``. Its cutoff lies -1.64 to -0.95 % from the extracted filter's,
+and its attenuation at 2 MHz is at least 71.6 dB (run ``ci-857b383``).

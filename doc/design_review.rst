@@ -267,8 +267,9 @@ figures under "Covered by" are those of run ``ci-857b383``.
      - State scaling that evens out the summing-node conductances, whole-unit corrections of each
        branch, and the op-amps at 3.33 uA (design failure notes, 2.2).
      - Own rows butterworth_half, butterworth_fc and butterworth_2fc (within 0.3 dB) and peaking at
-       every corner. butterworth_2fc reads +0.312 dB at slow_cold and stays in
-       ``signoff/pending``.
+       every corner. butterworth_2fc read +0.312 dB at slow_cold and was listed in
+       ``signoff/pending``. The three rows were later replaced by the own row butterworth_shape
+       (U1, U2).
    * - F4
      - From all nodes at zero, the operating point at slow_cold was lost for one set of unit counts.
      - medium
@@ -288,3 +289,107 @@ figures under "Covered by" are those of run ``ci-857b383``.
      - aaf4's resistors are scaled (``SCALE`` in ``sizing/ladder.py``) so that the wcs corners need
        code 0 and slow_cold code 7, each within about 1 % of 250 kHz.
      - Row cutoff at every corner. aaf keeps its item in ``signoff/pending``.
+
+4. Review of the drawn blocks and the fourth-order filter
+=========================================================
+
+A fourth reading took commit b30447d: aaf with all four leaf blocks drawn and extracted, and aaf4
+with its sizing script, generated network, bias4, model and drawn aafnet4 and bias4. aaf was run at
+five crossings of process, supply, temperature and passives, with a switched sampling load, with
+supply ripple and with the trim pins open and released. aaf4's response was run on a fine grid at
+the four corners and one crossing, its eight loops at three crossings, and its power and offset
+with other seeds. ``.ci/run`` was run on a clean clone. Every binding row held at every point run.
+Findings U1 to U7 are below, with the figures of those runs under "Failing case". U1 and U3 are
+open and wait for the next design repair of aaf4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - aaf4 is not a Butterworth between the points that its rows read. On a grid of 100 points a
+       decade the extracted filter departs from a fourth-order Butterworth with the same -3 dB
+       point by +0.40 dB near 0.75 fc and -0.44 dB near 1.4 fc at fast_hot, while the rows at 0.5,
+       1 and 2 fc stay within 0.3 dB. The op-amps' gain-bandwidth adds phase lag in every
+       integrator and raises the Q of the high-Q pole pair, and the whole-unit corrections pull only
+       the three read points back.
+     - high
+     - Open, for the next design repair. The lag is to be cancelled or outgrown (a resistor of about
+       1/(2 pi GBW C) in series with each integrating capacitor, or more gain-bandwidth in the inner
+       op-amps within the power row), and the corrections retuned toward zero.
+     - Own row butterworth_shape of ``signoff/aaf4.toml`` at every corner, which holds the worst
+       deviation of the response from a fourth-order Butterworth with the same -3 dB point over 0.1
+       to 2 fc within 0.3 dB. It is listed in ``signoff/pending`` as aaf4:spec:butterworth_shape.
+   * - U2
+     - The row butterworth_fc could not fail. The cutoff is read where the gain is exactly 3.000 dB
+       down and the ideal there is -3.0103 dB, so the row read 0.0103 dB at every corner whatever
+       the shape.
+     - high
+     - Closed. The row is dropped for butterworth_shape (U1), whose ideal falls exactly 3.000 dB at
+       the measured cutoff.
+     - ``tests/test_cutoff.py``: test_fine_cutoff_on_bench_grid and
+       test_exact_butterworth_has_no_shape_error (an exact Butterworth read within 0.01 % and
+       0.01 dB), test_raised_q_fails_the_shape_row (a fourth-order response with its high-Q pair
+       10 % high fails the row) and test_shape_garbled_sweep_fails (a garbled sweep is refused).
+   * - U3
+     - aaf4's third state swings twice the output. At DC V3 = V4 r43/rd4 = 46/23 = 2, so a 0.8 Vppd
+       output swings each side of V3 by 0.4 V peak, from 0.2 to 1.0 V, and its top comes within
+       80 mV of a 1.08 V rail. The rd4 correction raised the ratio from its design value of 1.67.
+     - high
+     - Open, for the next design repair. Every state is to be scaled to at most about 1.2 times the
+       output, with the insensitivity to gain-bandwidth taken from the fix of U1 instead.
+     - None yet. An own row on the headroom of each op-amp output to either rail, at 0.8 Vppd and
+       slow_cold and at the frequency where the states peak, is to come with the repair.
+   * - U4
+     - The cutoff grid moved the 2 fc figure. The cutoff bench's 40 points a decade, interpolated
+       linearly in dB, read fc 0.01 to 0.27 kHz low, and the +0.312 dB of butterworth_2fc at
+       slow_cold read +0.296 dB on a 50 Hz grid, so the row's verdict depended on the grid.
+     - medium
+     - Closed. fc is read on a local cubic curve of dB over log frequency through the four grid
+       points around each interval (``measure()`` and ``curve_db()`` in ``aafmeas/cutoff.py``), and
+       butterworth_shape reads the response on the same curve.
+     - ``tests/test_cutoff.py`` on the bench's own grid: test_fine_cutoff_on_bench_grid,
+       test_fine_cutoff_between_every_grid_pair and test_cutoff_garbled_sweep_fails.
+   * - U5
+     - CI did not fit its time. On a clean clone of b30447d with 8 cores, one aaf4 mismatch deck took
+       about 90 s against 14 s for aaf, and aaf4 runs 240 of them, so on a machine with two cores
+       CI would not finish within its time limit.
+     - high
+     - The time of each aaf4 deck is split into parsing, operating point and transient, and cut
+       without dropping a row, corner or sample. The CPU time of the whole run is budgeted.
+     - ``.ci/run`` prints its wall time, its CPU time and the ten longest bench runs. The time
+       findings are in the design failure notes, section "CI time".
+   * - U6
+     - CI failed at random because parallel PCell builds collided. signoff builds the planted faults
+       side by side, each with ``make gds-BLOCK``, and the kit's PCell library writes and then
+       deletes fixed-name files in the temp directory when it is imported. On a clean clone of
+       b30447d two fault builds lost ``/tmp/via_stack_code_pre.py`` and ``/tmp/bondpad_code_pre.py``,
+       both faults were not caught and aaf ended in SIGNOFF FAIL.
+     - high
+     - Closed. Every PCell run gets a TMPDIR of its own under ``build/tmp/`` (target ``gds-%`` of
+       the Makefile).
+     - ``tests/test_parallel_build.py`` builds gds-trimcap and gds-aafnet with ``make -j2`` from an
+       empty ``build/``, ten rounds in a copy of the tree.
+   * - U7
+     - A README figure did not match a run of the same circuit. The README gave aaf's offset as
+       3.23 mV (3 sigma, fast_hot) from run ``ci-a92f6bd`` and said that aaf had not changed since,
+       but the bias block's layout script had changed in between, and ``signoff run`` on a clean
+       clone of b30447d read 3.887 mV twice, 0.11 mV from the 4 mV stretch row.
+     - medium
+     - Every figure of the README and the datasheet names the run that made it.
+     - Every figure of the README and the datasheet, read again from the final CI run.
+
+Of the lesser findings, ``aafmeas/loop.py`` began its search for the -180 deg point one grid step
+above the crossover, so a loop that reached -180 deg within that step got no gain margin (three
+equal poles at a gain of 7 read none for a true 1.16 dB). No verdict changed, because such a loop
+also fails its phase margin row. The search now starts in the crossover's own interval and takes the
+first crossing at or above the crossover. test_gain_margin_within_the_crossover_step and
+test_gain_margin_far_above_the_crossover in ``tests/test_loop.py`` cover it, and
+test_crossing_within_the_crossover_step covers the same step in the downward margin. Three slips of
+the datasheet (the on-chip part of rin1, the string that gives cbody and the script of bias4) are
+corrected.

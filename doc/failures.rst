@@ -330,6 +330,15 @@ the extracted aaf4 keeps within 0.3 dB of a Butterworth at 0.5 and 1 fc at every
 2 fc reads -0.234 dB at fast_hot and +0.312 dB at slow_cold (run ``ci-857b383``), 0.012 dB over the
 row, which stays in ``signoff/pending`` with that figure.
 
+Those three rows read the response at 0.5, 1 and 2 fc only, and the row at fc could not fail: fc is
+where the gain is exactly 3.000 dB down, and the ideal there is 3.0103 dB down, so it read 0.0103 dB
+at every corner. The 40-point-a-decade sweep, read linearly in dB, also placed fc 0.01 to 0.27 kHz
+low, which moved the 2 fc figure by as much as its miss. One own row, ``butterworth_shape``, now
+takes the worst deviation from a fourth-order Butterworth with the same -3 dB point over 0.1 to
+2 fc, and fc is read on a local cubic of dB against log frequency (``aafmeas/cutoff.py``). At
+fast_hot it reads -0.466 dB at 1.40 fc and +0.401 dB at 0.75 fc, so the row is pending until the
+design repair of the high-Q pair.
+
 2.3 Operating point lost at slow_cold
 -------------------------------------
 
@@ -338,6 +347,7 @@ the first Newton steps drove the network's rppd bars past their model's voltage 
 turned singular and gmin and source stepping failed, so the cutoff bench ran a transient start
 for over 15 minutes. Node sets at the input common mode on every summing node and output of aaf4
 (``benches/fixture.inc``) give an operating point at every corner.
+These node sets have since been replaced by the fitted ones of section 3.2.
 
 2.4 Extracted network too slow for the noise analysis
 -----------------------------------------------------
@@ -361,3 +371,110 @@ string's noise on the half at the summing node, the model read 14 % low even wit
 zero: OpenVAF, as installed here, gave a wrong AC response when a branch carried a noise source and
 its middle node a ddt. With the noise on the other half the model is again exact at zero
 capacitance (242.83 kHz against the same 242.83 kHz of the resistor-only model at typ).
+
+3. Continuous integration
+=========================
+
+3.1 Parallel PCell builds deleting each other's files
+-----------------------------------------------------
+
+signoff builds its planted faults side by side, each with ``make gds-BLOCK``, and the kit's PCell
+library writes fixed-name files (``via_stack_code_pre.py``, ``bondpad_code_pre.py``) in the temp
+directory when it is imported and deletes them afterwards. Two builds at once removed each other's
+files, the build stopped with a FileNotFoundError, and both faults counted as not caught, so aaf
+ended in SIGNOFF FAIL in a run whose circuit was unchanged. Every PCell run now has a temp
+directory of its own under ``build/tmp/`` (Makefile, target ``gds-%``). ``tests/test_parallel_build.py``
+builds ``gds-trimcap`` and ``gds-aafnet`` with ``make -j2`` from an empty ``build/`` ten times in a
+copy of the tree. With the own temp directory taken out of the Makefile, that test failed in four
+of eight runs here (six rounds each), at the first to the third round. The other build steps write
+only below ``build/`` under names of their own block.
+
+3.2 CI over its time
+--------------------
+
+A clean run of ``.ci/run`` took 77 minutes on 8 cores, two thirds of it in the 480 mismatch decks
+of offset and CMRR, and would not have finished on two cores within the 120 minutes of a landing.
+``rusage`` after each analysis of an aaf4 deck (idle machine unless stated) showed three costs:
+
+- Each operating point took 700 to 900 Newton iterations. The direct iterations never converge
+  from zero (1,673 iterations with ``itl1=1000``), so dynamic gmin stepping did the work.
+  ``noopiter`` saved the first 100, source stepping took 389 with singular-matrix warnings, and KLU
+  halved the time of each iteration. Every ``ac``, ``noise`` and ``tran`` solves its own operating
+  point, so a trim search with a cutoff read solved five, and the loop-gain bench about forty.
+- Node sets on the op-amps' and bias block's named nets at the corner's own values still left
+  slow_cold at 736 iterations, until the bias input pin ``ibias`` was set too (6 iterations). The
+  values of typ did not converge at slow_cold, nor did their mean over the corners. A quadratic in
+  the supply through the four corners' operating points (``benches/nodesets.py``, ``make nodesets``)
+  converges in 15 to 21 iterations at all four corners and in two mismatch samples at slow_cold.
+  ngspice refuses a node set on a net that the circuit lacks, so the sets sit with the filter in
+  the fixture and in the benches with copies of its blocks.
+- Before the first analysis, ngspice spent 6 to 8 s expanding subcircuits, because every MOS
+  instance of the kit includes its parameter file. The fixture's ``.if`` expanded the filter of
+  the other order too (66 % of an aaf deck's setup), and the probed copies in every bench. signoff
+  finds a bench's cells only from the deck's own instances, so the placement cannot move to the
+  configuration's include. ngspice keeps the first definition of a subcircuit, so each order's
+  include defines the other filter and its probed copy as empty. An aaf operating-point deck now
+  takes 3.2 s from start to figure instead of about 12 s.
+
+KLU now solves every filter deck but noise (the tool notes, ngspice) and gives the same figures to
+four digits on two mismatch samples of aaf4 at typ: CMRR 83.1498 against 83.1529 dB and 80.2982
+against 80.2968 dB, offset 0.709743 against 0.70975 mV and 1.86772 mV with both. The offset is read
+at the operating point, and a 2 us transient from it must stay within 0.1 mV, instead of averaging
+the last 2.5 us of a 10 us transient. The start-up, trim-pins-open and power transients take steps
+of at most 100 ns instead of 20 ns: at typ, aaf's settling reads 0.835 us against 0.855 us, and its
+power and trim-pins-open figures are unchanged to the printed digit.
+
+The table gives the CPU time of each aaf4 bench at typ, one ``signoff sim`` each with four to six
+running at once, so each figure holds the extraction of the cells (about 10 s), before the changes
+(main b30447d) and after them (node sets, KLU, one filter expanded, the steps above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - aaf4 bench at typ
+     - Before (CPU s)
+     - After (CPU s)
+   * - stability, both sampling loads
+     - 1556
+     - 176
+   * - trimopen
+     - 588
+     - 157
+   * - startup
+     - 521
+     - 124
+   * - function
+     - 498
+     - 265
+   * - model
+     - 452
+     - 122
+   * - thd
+     - 251
+     - 90
+   * - power
+     - 239
+     - 43
+   * - noise
+     - 176
+     - 50
+   * - cutoff
+     - 168
+     - 37
+   * - cmrr, no mismatch
+     - 133
+     - 29
+   * - offset, no mismatch
+     - 90
+     - 29
+
+The model bench of aaf4 ran its op-amp deck with aaf's bias block, whose outputs the deck holds at
+aaf4's bias level. That block alone kept every operating point of the deck in gmin stepping (774
+iterations, 14 without it), so the four model runs took 615 to 750 s each at the end of the first
+clean run. At order 4 the deck now leaves the block out and starts the held pins at the filter's
+level.
+
+A coarser step in the two-tone bench was tried and dropped: at 32 points per 1 MHz period instead of
+64, gear integration damped the 1 MHz tone, and the rejection read 0.17 dB higher for aaf and
+0.34 dB higher for aaf4 at typ, so the bench keeps 64.
