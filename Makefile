@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS    := typ slow_cold fast_hot fast_cold
 
-.PHONY: all venv gds model extract-aafnet4 sim test pytest signoff pending tables blocks nodesets survey crossings icmr thd-sweep trim-table \
+.PHONY: all venv gds model extract-aafnet4 sim test pytest signoff pending tables blocks nodesets survey crossings crossings4 psrr startup-mismatch icmr thd-sweep trim-table \
         model-spectra model-offset layout-png usage-notes
 
 all: gds model sim
@@ -155,6 +155,24 @@ survey: model
 
 crossings: gds model
 	$(PYTHON) records/crossings.py --signoff $(SIGNOFF) --config benches/aids.toml --jobs 6
+
+# aaf4's response and loops at its two crossings of benches/aids4.toml
+crossings4: gds model extract-aafnet4
+	$(PYTHON) records/crossings.py --signoff $(SIGNOFF) --config benches/aids4.toml --rows signoff/aaf4.toml \
+	  --out build/crossings4 --jobs 4 cutoff stability
+
+# supply rejection of both filters, nominal and three mismatch samples, at typ
+psrr: gds model extract-aafnet4
+	$(SIGNOFF) sim benches/aids.toml psrr --corner typ -j 4 --out build/psrr/aaf
+	$(SIGNOFF) sim benches/aids4.toml psrr --corner typ -j 4 --out build/psrr/aaf4
+	$(PYTHON) records/aid_record.py doc/psrr.md "Supply rejection" psrr aaf=build/psrr/aaf aaf4=build/psrr/aaf4
+
+# start-up of both filters from 0 V at slow_cold, ten mismatch samples
+startup-mismatch: gds model extract-aafnet4
+	$(SIGNOFF) sim benches/aids.toml startup --corner slow_cold -j 5 --out build/startup_mismatch/aaf
+	$(SIGNOFF) sim benches/aids4.toml startup --corner slow_cold -j 5 --out build/startup_mismatch/aaf4
+	$(PYTHON) records/aid_record.py doc/startup_mismatch.md "Start-up under mismatch" startup-mismatch \
+	  aaf=build/startup_mismatch/aaf aaf4=build/startup_mismatch/aaf4
 
 icmr: gds model
 	@for corner in slow_cold fast_hot; do \

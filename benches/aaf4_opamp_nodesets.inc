@@ -16,9 +16,9 @@
 .nodeset v(xa.o1n)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
 .nodeset v(xa.o1p)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
 .nodeset v(xa.pcm)={0.7269 + (vdd-1.2)*(1.4558 + -0.3094*(vdd-1.2))}
-.nodeset v(xa.pload)={0.7229 + (vdd-1.2)*(1.4617 + -0.3311*(vdd-1.2))}
+.nodeset v(xa.pload)={0.7229 + (vdd-1.2)*(1.4617 + -0.3310*(vdd-1.2))}
 .nodeset v(xa.su)={0.0123 + (vdd-1.2)*(0.0239 + -0.0421*(vdd-1.2))}
-.nodeset v(xa.tail)={0.3763 + (vdd-1.2)*(0.4599 + -1.5861*(vdd-1.2))}
+.nodeset v(xa.tail)={0.3762 + (vdd-1.2)*(0.4600 + -1.5866*(vdd-1.2))}
 .nodeset v(xa.zn)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
 .nodeset v(xa.zp)={0.8275 + (vdd-1.2)*(1.5519 + -1.1241*(vdd-1.2))}
 .nodeset v(xb.casn)={0.1448 + (vdd-1.2)*(0.1996 + -0.5403*(vdd-1.2))}
@@ -28,9 +28,9 @@
 .nodeset v(xb.o1n)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
 .nodeset v(xb.o1p)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
 .nodeset v(xb.pcm)={0.7269 + (vdd-1.2)*(1.4558 + -0.3093*(vdd-1.2))}
-.nodeset v(xb.pload)={0.7228 + (vdd-1.2)*(1.4618 + -0.3311*(vdd-1.2))}
+.nodeset v(xb.pload)={0.7228 + (vdd-1.2)*(1.4618 + -0.3312*(vdd-1.2))}
 .nodeset v(xb.su)={0.0123 + (vdd-1.2)*(0.0239 + -0.0421*(vdd-1.2))}
-.nodeset v(xb.tail)={0.3769 + (vdd-1.2)*(0.4591 + -1.5843*(vdd-1.2))}
+.nodeset v(xb.tail)={0.3769 + (vdd-1.2)*(0.4592 + -1.5834*(vdd-1.2))}
 .nodeset v(xb.zn)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
 .nodeset v(xb.zp)={0.8275 + (vdd-1.2)*(1.5519 + -1.1242*(vdd-1.2))}
 .param ib_start={0.4051 + (vdd-1.2)*(-0.3066 + 1.0458*(vdd-1.2))}

@@ -103,6 +103,8 @@ LABELS = {
     "attenuation_2mhz": "Attenuation at 2 MHz",
     "noise_opamps": "Output noise of the four op-amps",
     "ratios": "Resistor ratios against their unit counts, worst",
+    "headroom": "Op-amp output headroom to either rail, 0.8 Vppd at each state's peaking frequency",
+    "thd_90": "THD, 0.8 Vppd at 20 kHz, against aaf's figure",
 }
 
 

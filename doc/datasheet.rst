@@ -976,7 +976,11 @@ temperature against the transistors at the searched code. The residual at the ch
 +2.43 % (typ, -40 C) to -5.15 % (fast_hot and fast_cold, 85 C), and the model lies 0.69 to 1.11 %
 below the transistors. The trim range, (14 + 7) / 14 = 1.5, only just spans the 1.49 between the
 bcs and wcs corners at code 0, so it cannot leave a spare code at both ends (design failure notes,
-1.23).
+1.23). With three bits the cutoff moves 3 to 3.5 % from one code to the next (1 / (14 + code), and
+a little less where the open units' switch and plate parasitics add to the fixed capacitance), so
+a trimmed filter lands within about +-1.5 to 1.8 % of 250 kHz, and a passive corner outside the
+range by x % lands x % further off. aaf4's network is scaled so that both of its passive corners lie
+about 0.4 % inside the range (section 13.1).
 
 .. figure:: figures/trim_table.png
 
@@ -1127,11 +1131,12 @@ With the inductor currents scaled to voltages the state equations are
 and each is one fully differential active-RC integrator. The input term is doubled so that the
 passband gain is 0 dB. A plus term is a crossed pair of wires, a minus term a straight one; the self
 terms of V1 and V4 are the terminations. ``sizing/ladder.py`` computes every resistor for the trim
-capacitor at the centre code, scales the states (V1 by 0.39, V2 by 1.28, V3 by 1.67) so that the
-conductance at the four summing nodes is more even, rounds each resistor to a whole number of one
-rppd unit (a 2 um wide bar of 1.86 kohm), adds a few units to each branch for the op-amps'
-gain-bandwidth and the wiring, and writes ``cells/aafnet4.spice``. With ideal op-amps the rounded
-network is a fourth-order Butterworth within 0.002 dB up to twice its cutoff
+capacitor at the centre code, scales the states (V1 by 0.66, V2 by 0.86, V3 by 1.07) so that each
+peaks at no more than about 1.2 times the output, rounds each resistor to a whole number of one
+rppd unit (a 2 um wide bar of 1.79 kohm), adds a few units to each branch for the op-amps and the
+wiring, and writes ``cells/aafnet4.spice``. Those corrections were refined on the extracted
+filter's sweeps at the four corners (design failure notes, 2.7). With ideal op-amps the rounded
+network is a fourth-order Butterworth within 0.03 dB up to twice its cutoff
 (``tests/test_ladder.py``). The branches are listed below.
 
 .. list-table::
@@ -1145,48 +1150,48 @@ network is a fourth-order Butterworth within 0.002 dB up to twice its cutoff
      - Wiring
    * - rin1
      - input into integrator 1, with the 1 kohm source
-     - 36
-     - 67.1 + 1
+     - 21
+     - 37.5 + 1
      - crossed
    * - rd1
      - V1 into integrator 1 (Rs)
-     - 29
-     - 54.1
+     - 27
+     - 48.3
      - straight
    * - rf12
      - V2 into integrator 1
-     - 94
-     - 175.3
+     - 42
+     - 75.1
      - straight
    * - r21
      - V1 into integrator 2
-     - 19
-     - 35.4
+     - 56
+     - 100.1
      - crossed
    * - r23
      - V3 into integrator 2
      - 95
-     - 177.1
+     - 169.8
      - straight
    * - r32
      - V2 into integrator 3
-     - 52
-     - 97.0
+     - 57
+     - 101.9
      - crossed
    * - r34
      - V4 into integrator 3
-     - 41
-     - 76.4
+     - 59
+     - 105.4
      - straight
    * - rd4
      - V4 into integrator 4 (RL)
-     - 23
-     - 42.9
+     - 27
+     - 48.3
      - straight
    * - r43
      - V3 into integrator 4
-     - 46
-     - 85.8
+     - 28
+     - 50.0
      - crossed
 
 The four op-amps are the op-amp cell of ``aaf``. Its gain-bandwidth grows only as its current, and
@@ -1194,8 +1199,8 @@ four op-amps at 5 uA would draw about 530 uW against the 360 uW row. The bias bl
 second size of the bias block, feeds each op-amp two thirds of ibias (3.33 uA), so each op-amp draws
 about 65 uA. The eight trim capacitors share the one trim word, so every time constant moves
 together and the shape holds while the code moves the cutoff. The resistors are scaled so that the
-slow passives need code 7 and the fast ones code 0, each within about 1 % of 250 kHz at 27 C, and
-the typical filter uses code 3, the default of the open trim pins. Node sets at the input common
+bcs passives need code 7 and the wcs ones code 0, each about 0.4 % inside the trim range at 27 C
+(design failure notes, 2.8), and the typical filter uses code 3, the default of the open trim pins. Node sets at the input common
 mode on the summing nodes and outputs give the operating point at every corner (design failure
 notes, 2.3).
 
@@ -1203,22 +1208,23 @@ notes, 2.3).
 ----------------------------------------------------
 
 The op-amps' finite gain-bandwidth stretches each integrator's time constant in proportion to the
-conductance at its summing node and adds phase lag, which raises the Q of the high-Q section. A
-fixed correction centres the shape, but the gain-bandwidth varies by 1.5 to 1 over the corners
-(temperature and the MIM corner), and the response at twice the cutoff moves with it by about
-0.5 dB. The state scaling cut that movement by a third, and the higher op-amp current of ``bias4`` a
-little more (design failure notes, 2.2). The own row butterworth_shape holds the response from
-0.1 to 2 times the cutoff within 0.3 dB of a fourth-order Butterworth with the measured cutoff, at
-every corner. It replaces three rows that read only 0.5, 1 and 2 times the cutoff, and between
-those points the deviation reaches about 0.4 dB near 0.8 fc and 1.4 fc at fast_hot (figure below).
-The row is listed in ``signoff/pending`` until a design repair lowers the Q of the high-Q pair. The
-figure below shows the response at every corner against ``aaf`` at typ, and its deviation from the
-Butterworth.
+conductance at its summing node and adds phase lag, which raises the Q of the high-Q section; the
+strings' body capacitance, about 3 fF per kohm, adds a lag of its own. A fixed correction centres
+the shape, but the gain-bandwidth varies by 1.5 to 1 over the corners (temperature and the MIM
+corner), and the response between the cutoff and twice it moves with it by about 0.8 dB. The own
+row butterworth_shape holds the response from 0.1 to 2 times the cutoff within 0.3 dB of a
+fourth-order Butterworth with the measured cutoff, at every corner. The whole-unit corrections,
+refined on the measured sweeps, leave -0.40 dB at 1.54 fc at fast_hot and +0.41 dB at 2 fc at
+slow_cold, equal and opposite, with typ and fast_cold within 0.17 dB (run ``RUNTAG``). Neither a
+resistor in series with each integrating capacitor nor equal noise gains at the summing nodes
+narrows that spread within the noise and power rows (design failure notes, 2.7), so the row stands
+unmet in ``signoff/pending`` with its three attempts. The figure below shows the response at every
+corner against ``aaf`` at typ, and its deviation from the Butterworth.
 
 .. figure:: figures/response_aaf4.png
 
    aaf4 after trim at every corner and aaf at typ (top), and aaf4 less a fourth-order Butterworth
-   with the same -3 dB point (bottom), from run ``ci-857b383``.
+   with the same -3 dB point (bottom), from run ``RUNTAG``.
 
 13.3 Characteristics
 --------------------
@@ -1636,13 +1642,58 @@ the 30 fixed-seed mismatch samples at each corner, and the CMRR cells the worst 
 ------------
 
 The noise budget of the plan gives the resistors 75 uVrms and the four op-amps 60 uVrms in power.
-``sizing/ladder.py`` estimates 59.7 and 45.1 uVrms on ideal integrators with the op-amp's measured
-input noise scaled to 3.33 uA, and the noise bench reads 60.8 and 42.0 uVrms, 74.0
-uVrms in all (typ, run ``ci-857b383``). Power is 347.5 uW at typ against 360 uW. For 1 Vppd at the input
-the scaled states swing at most 0.52 V peak on each side (V3 near the cutoff), and each op-amp
-output delivers at most 10.4 uA peak, against the 23 uA of each side of its second stage at 3.33 uA.
+``sizing/ladder.py`` estimates 64.9 and 47.8 uVrms on ideal integrators with the op-amp's measured
+input noise scaled to 3.33 uA, and the noise bench reads 66.7 and 44.7 uVrms, 80.3 uVrms in all
+(typ, run ``RUNTAG``). The lower state swings of 13.5 cost the resistors' share 6 uVrms against
+the network that ran V2 and V3 above the output. For 1 Vppd at the input each op-amp output delivers
+at most 9.9 uA peak, against the 23 uA of each side of its second stage at 3.33 uA.
 
-13.5 Layout
+Power is 347.5 uW at typ against the 360 uW row, which the specification states at typ. The power
+bench at every corner (design aid, ``signoff sim signoff/aaf4.toml power --corner
+typ,slow_cold,fast_hot,fast_cold`` and the same for ``signoff/aaf.toml``, run ``POWERTAG`` on the
+blocks of run ``RUNTAG``) gives the figures below. The fast corners draw more because the supply is
+1.32 V and the op-amps' current mirrors gain at fast process; the row holds at typ only.
+
+.. power by corner: begin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Filter
+     - typ (uW)
+     - slow_cold (uW)
+     - fast_hot (uW)
+     - fast_cold (uW)
+   * - aaf4
+     - 347.5
+     - 292.0
+     - 404.0
+     - 386.4
+   * - aaf
+     - 266.9
+     - 226.4
+     - 307.5
+     - 297.0
+
+.. power by corner: end
+
+13.5 State swings
+-----------------
+
+Each inner state is scaled to peak at no more than about 1.2 times the output. The own row headroom
+holds every op-amp output at least 150 mV from either rail at slow_cold, 1.08 V, with the
+specification's 0.8 Vppd drive applied at each inner state's peaking frequency in turn
+(``benches/headroom.sp``). The bench reads, peak on each side:
+
+.. state swings: begin
+.. state swings: end
+
+aaf4's THD at the specification's condition (slow_cold, 0.8 Vppd at 20 kHz) reads -84.4 dBc, up
+from -76.0 dBc with V2 and V3 above the output, against aaf's -103.4 dBc; the stretch row thd_90
+(at most -90 dBc) is not met and is listed in ``signoff/pending``.
+
+13.6 Layout
 -----------
 
 ``aafnet4`` is drawn by ``layout/aafnet4.py`` from the units of its generated netlist, so a change
@@ -1683,7 +1734,7 @@ notes, 2.4). The response at 2 fc moves by 0.04 dB between the two at typ.
 
    The bias block of aaf4, from ``build/gds/bias4.gds``.
 
-13.6 Model
+13.7 Model
 ----------
 
 ``model/aaf4.va`` follows the state equations with four single-pole op-amps, the nine resistor

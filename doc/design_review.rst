@@ -287,7 +287,8 @@ figures under "Covered by" are those of run ``ci-857b383``.
        sized for the nominal capacitance rather than for the middle of the trim range.
      - medium
      - aaf4's resistors are scaled (``SCALE`` in ``sizing/ladder.py``) so that the wcs corners need
-       code 0 and slow_cold code 7, each within about 1 % of 250 kHz.
+       code 0 and the bcs ones code 7, each about 0.4 % inside the trim range at 27 C (design
+       failure notes, 2.8).
      - Row cutoff at every corner. aaf keeps its item in ``signoff/pending``.
 
 4. Review of the drawn blocks and the fourth-order filter
@@ -299,8 +300,9 @@ five crossings of process, supply, temperature and passives, with a switched sam
 supply ripple and with the trim pins open and released. aaf4's response was run on a fine grid at
 the four corners and one crossing, its eight loops at three crossings, and its power and offset
 with other seeds. ``.ci/run`` was run on a clean clone. Every binding row held at every point run.
-Findings U1 to U7 are below, with the figures of those runs under "Failing case". U1 and U3 are
-open and wait for the next design repair of aaf4.
+Findings U1 to U7 are below, with the figures of those runs under "Failing case". U1 and U3 were
+left for a design repair of aaf4, which closed U3 and left U1's row unmet after three recorded
+attempts.
 
 .. list-table::
    :header-rows: 1
@@ -319,12 +321,15 @@ open and wait for the next design repair of aaf4.
        integrator and raises the Q of the high-Q pole pair, and the whole-unit corrections pull only
        the three read points back.
      - high
-     - Open, for the next design repair. The lag is to be cancelled or outgrown (a resistor of about
-       1/(2 pi GBW C) in series with each integrating capacitor, or more gain-bandwidth in the inner
-       op-amps within the power row), and the corrections retuned toward zero.
+     - Out of reach, recorded. The corrections were refined on the extracted filter's sweeps at the
+       four corners, which centres the spread: -0.401 dB at 1.54 fc at fast_hot and +0.410 dB at
+       2 fc at slow_cold. A resistor in series with each integrating capacitor only moves the
+       centre, equal noise gains break the noise row, and more gain-bandwidth breaks the power row
+       (design failure notes, 2.7).
      - Own row butterworth_shape of ``signoff/aaf4.toml`` at every corner, which holds the worst
        deviation of the response from a fourth-order Butterworth with the same -3 dB point over 0.1
-       to 2 fc within 0.3 dB. It is listed in ``signoff/pending`` as aaf4:spec:butterworth_shape.
+       to 2 fc within 0.3 dB. It carries the three attempts as its out_of_reach records and is
+       listed in ``signoff/pending`` as aaf4:spec:butterworth_shape with its best figure.
    * - U2
      - The row butterworth_fc could not fail. The cutoff is read where the gain is exactly 3.000 dB
        down and the ideal there is -3.0103 dB, so the row read 0.0103 dB at every corner whatever
@@ -341,10 +346,14 @@ open and wait for the next design repair of aaf4.
        output swings each side of V3 by 0.4 V peak, from 0.2 to 1.0 V, and its top comes within
        80 mV of a 1.08 V rail. The rd4 correction raised the ratio from its design value of 1.67.
      - high
-     - Open, for the next design repair. Every state is to be scaled to at most about 1.2 times the
-       output, with the insensitivity to gain-bandwidth taken from the fix of U1 instead.
-     - None yet. An own row on the headroom of each op-amp output to either rail, at 0.8 Vppd and
-       slow_cold and at the frequency where the states peak, is to come with the repair.
+     - Closed. ``sizing/ladder.py`` scales V1, V2 and V3 by 0.66, 0.86 and 1.07, so that each
+       peaks at 1.10 to 1.13 times the input with ideal op-amps, and writes the network again; the
+       drawing follows it (design failure notes, 2.6).
+     - Own row headroom of ``signoff/aaf4.toml`` at slow_cold: every op-amp output at least 150 mV
+       from either rail with 0.8 Vppd at each inner state's peaking frequency
+       (``benches/headroom.sp``), 246.6 mV. Stretch row thd_90 (at most -90 dBc at slow_cold),
+       -84.4 dBc and listed in ``signoff/pending``. test_every_state_peaks_within_1p2_of_the_input
+       in ``tests/test_ladder.py``.
    * - U4
      - The cutoff grid moved the 2 fc figure. The cutoff bench's 40 points a decade, interpolated
        linearly in dB, read fc 0.01 to 0.27 kHz low, and the +0.312 dB of butterworth_2fc at

@@ -372,6 +372,70 @@ zero: OpenVAF, as installed here, gave a wrong AC response when a branch carried
 its middle node a ddt. With the noise on the other half the model is again exact at zero
 capacitance (242.83 kHz against the same 242.83 kHz of the resistor-only model at typ).
 
+2.6 Inner states at twice the output's swing
+--------------------------------------------
+
+The state scaling of 2.2 put V2 and V3 at 1.28 and 1.67 of the output, and the rd4 correction raised
+the DC ratio V3 / V4 to r43 / rd4 = 46 / 23 = 2. With ideal op-amps V2 peaked at 1.78 and V3 at 1.84
+times the input. The headroom bench (``benches/headroom.sp``, 0.8 Vppd at each inner state's peaking
+frequency) read V2 and V3 at 431 and 436 mV peak a side against 199 mV at the output, 162 mV from
+the rail at typ and 1.2 V (signoff sim at typ on the extracted blocks); at 1.08 V that leaves some
+40 mV. aaf4's THD at slow_cold was -76.0 dBc against aaf's -103.4 dBc. ``sizing/ladder.py`` now
+scales V1 by 0.66, V2 by 0.86 and V3 by 1.07 (whole units of rin1, r21 and r43), so that each state
+peaks at 1.10 to 1.13 times the input with ideal op-amps; the bench reads 229, 240 and 234 mV against
+201 mV at the output, and 358 mV of headroom at typ. The own row headroom (at least 150 mV at
+slow_cold) and the stretch row thd_90 (at most -90 dBc) hold them. Lower swings would cost noise:
+the resistors' share on the model rises from 64 to 74 uVrms with V1 at 0.39.
+
+2.7 Shape over 0.1 to 2 fc, three attempts
+------------------------------------------
+
+With the states scaled down (2.6) the noise gains of the four integrators moved apart again (4.0,
+1.1, 1.3 and 2.5 against 2.7, 2.2, 1.6 and 2.1), and the whole-unit corrections searched on the
+single-pole model for the worst deviation over 0.1 to 2 fc gave 0.49 dB on the model. On the
+extracted filter that network read +0.54 dB at 2 fc at typ and +0.92 dB at slow_cold, where the
+model gave 0.00 and +0.48 dB: the model's gain-bandwidths, fitted on the previous network, do not
+carry over, and at typ no one gain-bandwidth fits the sweeps of both networks within 0.05 dB.
+The attempts on the row butterworth_shape:
+
+1. Whole-unit corrections refined on the measured sweeps (``sizing/ladder.py --refine``): the
+   extracted deviation at each corner is kept, and only the change that the model predicts for a
+   change of units is added. Two rounds of the cutoff bench at the four corners (signoff sim on the
+   extracted blocks) gave a worst deviation of 0.434 and then 0.415 dB: -0.415 dB at 1.55 fc at
+   fast_hot and +0.401 dB at 2 fc at slow_cold, with typ at 0.167 and fast_cold at 0.138 dB. The
+   two ends sit at equal and opposite deviations, which is all that one fixed network can do
+   against a gain-bandwidth that moves 1.5 to 1. With every resistor then 1.1 % higher to centre
+   the trim range (2.8), the worst reads 0.410 dB: -0.401 dB at 1.54 fc at fast_hot and +0.410 dB
+   at 2 fc at slow_cold.
+2. A resistor in series with each integrating capacitor, to cancel the op-amps' lag (single-pole
+   model, the same resistor in all eight): from 0 to 5 kohm the difference between the fast_hot
+   and slow_cold curves stays 0.93 to 1.05 dB, so the resistor only moves the centre, as the
+   corrections do, and the worst deviation cannot fall below about half that spread.
+3. Equal noise gains, by a resistor across the summing nodes of each integrator with the lower
+   gain (single-pole model, corrections searched again): 0.31 to 0.32 dB, with the resistors' noise at 96
+   to 106 uVrms and 124 to 146 uVrms in all against the 100 uVrms row, so it was not built.
+
+More gain-bandwidth would shrink the spread, but it grows only as the op-amps' current, and 1.3
+times more would need about 90 uW above the 347.5 uW that aaf4 draws at typ against its 360 uW
+row. The row stays in ``signoff/pending`` with its best figure, 0.410 dB, and carries the three
+attempts as its ``out_of_reach`` records.
+
+2.8 Trim range at its end at the bcs corners
+--------------------------------------------
+
+The trim range, 21 / 14 = 1.5, barely exceeds the kit's RC spread of 1.486 at 27 C, so the network's
+scale decides which passive corner falls outside it. With the network of 2.6 and 2.7 at a scale of
+0.90 the trim search (27 C, 1.2 V) read 253.8 kHz at code 0 with the wcs passives, 1.5 % inside
+the range, and 251.7 kHz at code 7 with the bcs ones, 0.7 % outside it (the cutoff bench at
+fast_hot and slow_cold). Every resistor is now 1.1 % higher (``SCALE`` 0.91 in
+``sizing/ladder.py``), and the search reads 251.2 kHz at code 0 (wcs) and 249.2 kHz at code 7
+(bcs), each about 0.4 % inside the range. With three bits and 14 fixed units no more margin is
+to be had: each code moves the cutoff 3 to 3.5 %. aaf keeps its network: its wcs corners use code 0
+at 242.0 kHz on the transistors at 27 C while its bcs corners use code 6 and leave code 7 unused
+(run ``trim-table-29bf352``), so a network about 1.6 % lower
+would centre it, but every serpentine length of aafnet would have to be fitted again; the item
+trim-centring stays in ``signoff/pending``.
+
 3. Continuous integration
 =========================
 
@@ -478,3 +542,9 @@ level.
 A coarser step in the two-tone bench was tried and dropped: at 32 points per 1 MHz period instead of
 64, gear integration damped the 1 MHz tone, and the rejection read 0.17 dB higher for aaf and
 0.34 dB higher for aaf4 at typ, so the bench keeps 64.
+
+With all of the above, ``.ci/run`` on a clean clone of bf3aae0 in a fresh virtual environment with
+an empty HOME, 8 cores, was green in 19.6 minutes wall and 107.3 CPU-minutes for ``make test``
+(1177 s and 6439 s; some design runs shared the machine for part of it). The longest runs were
+aaf4's two-tone bench, 173 to 190 s at each corner, its model bench at fast_cold (175 s) and its
+planted fault with its own build (170 s). The final run's figures are in the closing records.

@@ -214,17 +214,25 @@ def build():
         for group in channel["order"]:
             if group[1] in PORTS:
                 spread.setdefault(group[1], []).append(channel)
+    # The p and n nets of a pair take neighbouring columns on the same side,
+    # chosen by the contacts of both, so that both halves see the same wiring.
     columns = {}
+    pairs = {}
     for net in PORTS:
         if len(spread.get(net, ())) < 2:
             continue
-        xs = [x for channel in spread[net] for _, x in channel[("net", net)]]
-        if sum(xs) / len(xs) < middle:
-            left = snap(left - COLUMN_PITCH)
-            columns[net] = left
-        else:
-            right = snap(right + COLUMN_PITCH)
-            columns[net] = right
+        partner = net[:-1] + {"p": "n", "n": "p"}.get(net[-1], "")
+        key = net[:-1] if partner in PORTS and partner != net else net
+        pairs.setdefault(key, []).append(net)
+    for key, nets in pairs.items():
+        xs = [x for net in nets for channel in spread[net] for _, x in channel[("net", net)]]
+        for net in sorted(nets, key=lambda name: name[-1] != "p"):
+            if sum(xs) / len(xs) < middle:
+                left = snap(left - COLUMN_PITCH)
+                columns[net] = left
+            else:
+                right = snap(right + COLUMN_PITCH)
+                columns[net] = right
     left, right = snap(left - CLEAR), snap(right + CLEAR)
 
     # channel tracks, each net on its own level; links of one side share one

@@ -171,8 +171,12 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--jobs", type=int, default=1, help="runs at once, each in its own folder")
+    parser.add_argument("--rows", default=ROWS_FROM, help="configuration whose rows mark the misses")
+    parser.add_argument("--out", default=str(BUILD), help="folder for the runs and crossings.md")
     parser.add_argument("benches", nargs="*", default=BENCHES)
     arguments = parser.parse_args(argv)
+    build = Path(arguments.out)
+    rows_from = arguments.rows
     start = time.monotonic()
     tree = tree_name()
 
@@ -180,13 +184,13 @@ def main(argv=None):
     if not corners:
         raise ValueError(f"no own corner in {arguments.config}")
     crossings = [corner["name"] for corner in corners]
-    specification = read_config(ROWS_FROM).get("spec", [])
+    specification = read_config(rows_from).get("spec", [])
     rows = limits(specification)
     known = labels(specification)
 
     pairs = [(bench, crossing) for bench in arguments.benches for crossing in crossings]
 
-    folders = {BUILD / bench / crossing: (bench, crossing) for bench, crossing in pairs}
+    folders = {build / bench / crossing: (bench, crossing) for bench, crossing in pairs}
     runs = [("%s at %s" % pair, [arguments.config, pair[0], "--corner", pair[1]], out)
             for out, pair in folders.items()]
 
@@ -200,9 +204,9 @@ def main(argv=None):
     body, failed = table(arguments.benches, crossings, results, rows)
     text = "\n".join([
         "# Block benches at the crossings", "",
-        "Written by `make crossings`, which ran `%s sim %s BENCH --corner CROSSING` for %s at "
+        "Written by `make %s`, which ran `%s sim %s BENCH --corner CROSSING` for %s at "
         "every crossing below, %d runs at a time, on tree %s, in %.0f s." % (
-            arguments.signoff, arguments.config, ", ".join(arguments.benches), arguments.jobs,
+            "crossings" if arguments.config == CONFIG else "crossings4", arguments.signoff, arguments.config, ", ".join(arguments.benches), arguments.jobs,
             tree_text(tree),
             time.monotonic() - start),
         "",
@@ -215,13 +219,13 @@ def main(argv=None):
         "(miss), whatever corners the row names, and a run that failed or left a figure out "
         "shows FAILED. A row with its own supply or load (at) makes signoff run the bench "
         "again with that setting, and those figures are listed under the bench with the "
-        "setting." % ROWS_FROM, "",
+        "setting." % rows_from, "",
         body,
     ])
     if notes:
         text += "\n## 3. Failed runs\n\n" + "".join("- " + note + "\n" for note in notes)
-    (ROOT / BUILD).mkdir(parents=True, exist_ok=True)
-    (ROOT / BUILD / "crossings.md").write_text(text)
+    (ROOT / build).mkdir(parents=True, exist_ok=True)
+    (ROOT / build / "crossings.md").write_text(text)
     print(text, end="")
     return 1 if failed or notes else 0
 

@@ -91,18 +91,37 @@ def simulate(signoff, arguments, out, jobs=1):
     return result
 
 
+ROW_LINE = re.compile(r"^row (\w+), (\w[\w ]*?)(?: \(stretch\))?:", re.M)
+
+
+def rows_missed(result):
+    """Rows of a sim that exited 1 only because they missed, each with its figure.
+
+    Empty when the sim exited 0, or when any row has no figure or the sim failed
+    for another reason, so that such a run stays a failure.
+    """
+    if result.returncode != 1:
+        return []
+    rows = ROW_LINE.findall(result.stdout or "")
+    if not rows or any(status not in ("met", "missed") for _, status in rows):
+        return []
+    return [name for name, status in rows if status == "missed"]
+
+
 def simulate_all(signoff, runs, jobs, read):
     """Each run (label, arguments, out) as its own signoff sim, jobs at once, then read(out).
 
     read gives a value and a list of notes. A sim that fails or a folder that read cannot take
-    gives None and a note instead, so that the caller records the failure.
+    gives None and a note instead, so that the caller records the failure. A sim that exited
+    only because rows missed is read like any other: its figures mark their own misses.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         finished = list(pool.map(lambda run: simulate(signoff, run[1], run[2]), runs))
 
     values, notes = [], []
     for (label, _, out), result in zip(runs, finished):
-        if result.returncode != 0:
+        missed = rows_missed(result)
+        if result.returncode != 0 and not missed:
             notes.append(f"{label}: signoff sim exited {result.returncode}: {complaint(result)}")
             values.append(None)
             continue

@@ -30,6 +30,7 @@ budgets that set the op-amp current; --netlist writes cells/aafnet4.spice.
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -53,33 +54,50 @@ RSRC = 1e3                      # ohm, the source resistance on each input pin
 # their geometric mean 9.081 pF lies at code 3.
 C_CENTRE = 7.519e-12 + 0.5236e-12 + 1.0464e-12
 
-# State scaling. Any state may be scaled without changing the response, so
-# V1 runs at about 0.4 and V2, V3 above the output. That evens out the
-# conductance at the four summing nodes, which sets how far each op-amp's
-# finite gain-bandwidth stretches its integrator's time constant, and so the
-# shape moves with the op-amps' gain-bandwidth over the corners (7 to 10 MHz)
-# only 60 % as much, for 0.46 V of swing and 5 % more noise. The factors are
-# set where all nine resistors come out in whole units: V1 by rd1 = 27 and
-# rin1 = 34.5 units, V3 by r43 = 45 units, V2 by r21 = 20 units.
+# State scaling. Any state may be scaled without changing the response. Each
+# state is scaled so that its peak over the passband, with ideal op-amps, is
+# at most 1.2 times the output's: unscaled, V1 peaks at 1.81 times the input
+# (at 1.16 fc), V2 at 1.40 (0.89 fc) and V3 at 1.10 (0.70 fc), so that a
+# 0.8 Vppd output would put V1 and V2 near the 1.08 V supply's rails. The
+# factors are set where the branches that define them come out in whole
+# units: V1 by rin1 = 20 units and the source (20.5 units in all against
+# rd1 = 27), V2 by r21 = 50 units, V3 by r43 = 29 units. With the whole-unit
+# corrections below, V1, V2 and V3 peak at 1.12, 1.14 and 1.12 times the
+# input, at 1.19, 0.82 and 0.60 fc (the report prints them). Any lower swing
+# costs noise: the resistors' share rises as the states' swing falls.
 RD1_UNITS = 27
-SCALING = {"in": 1.0, "v1": 27 / 69, "v2": 27 / 69 * 27 * (1 + math.sqrt(2)) / 20, "v3": 45 / 27, "v4": 1.0}
+_A1 = RD1_UNITS / (2 * 20.5)
+_A2 = _A1 * RD1_UNITS * (G[1] / G[0]) / 50
+SCALING = {"in": 1.0, "v1": _A1, "v2": _A2, "v3": 29 / RD1_UNITS, "v4": 1.0}
 
 # Whole units added to each branch for the op-amps' finite gain-bandwidth
-# and the network's wiring. They are chosen on single-pole op-amps (second
-# pole at the unity-gain frequency) whose gain-bandwidth, fitted corner by
-# corner, gives the peaking and the deviations at 0.5 and 2 fc of the
-# extracted aaf4 within 0.01 dB: 5.15 MHz at fast_hot, 6.15 at typ, 6.5 at
-# fast_cold and 7.85 at slow_cold. The response then keeps within 0.3 dB of
-# a Butterworth at 0.5 and 1 fc at all four; at 2 fc it reads -0.23 dB at
-# fast_hot and +0.31 dB at slow_cold, just over.
-CORRECTION = {"rin1": 2, "rd1": 2, "rf12": 6, "r21": -1, "r23": 10, "r32": 2, "r34": 2, "r43": 1, "rd4": -4}
+# and the network's wiring. The single-pole op-amps of GBW_CASES (second pole
+# at the unity-gain frequency) were fitted corner by corner on the extracted
+# aaf4 with the previous network, whose peaking and deviations at 0.5 and
+# 2 fc they gave within 0.01 dB: 5.15 MHz at fast_hot, 6.15 at typ, 6.5 at
+# fast_cold and 7.85 at slow_cold. They do not carry over to this network:
+# at typ no one gain-bandwidth fits the sweeps of both networks within
+# 0.05 dB, so the model lacks an effect of the drawn op-amps that depends on
+# the network. --fit gives a first cut on the model alone. The values here
+# come from --refine, which keeps the extracted filter's measured deviation
+# at each corner and adds only the change that the model predicts for a
+# change of units, in two rounds on the cutoff bench's sweeps at the four
+# corners. The op-amps' phase lag raises the Q of the high-Q pair by an
+# amount that moves 1.5 to 1 over the corners, and whole units can only
+# centre it: the extracted filter reads -0.40 dB at 1.54 fc at fast_hot and
+# +0.41 dB at 2 fc at slow_cold.
+CORRECTION = {"rin1": 1, "rf12": 7, "r21": 6, "r23": 13, "r32": 5, "r34": -2, "r43": -1}
 GBW_CASES = ((5.15e6, 5.15e6), (6.15e6, 6.15e6), (6.5e6, 6.5e6), (7.85e6, 7.85e6))
 
 # The op-amps' gain-bandwidth and the summing-node parasitics move the drawn
 # filter's cutoff at a given code. This factor scales every resistor so that
-# the passive corners sit as far from both ends of the trim range; it is
-# measured on the extracted aaf4 and stated with its run in cells/aafnet4.spice.
-SCALE = 0.939
+# the passive corners sit as far from both ends of the trim range. With 0.90
+# the trim search (27 C, 1.2 V) read 253.8 kHz at code 0 with the wcs passives
+# and 251.7 kHz at code 7 with the bcs ones (the cutoff bench at fast_hot and
+# slow_cold on the extracted blocks): the bcs end lay 0.7 % outside the range.
+# 1.1 % more resistance puts both ends about 0.4 % inside it. The trim range,
+# 21 / 14 = 1.5, leaves no more than that over the kit's RC spread.
+SCALE = 0.91
 
 # ------------------------------------------------------------------------------
 # Network
@@ -152,41 +170,35 @@ def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None, state="v4"):
     inject = ("e", k): 1 V in series with the non-inverting input of op-amp k.
     """
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
-    out = np.empty(len(freq), dtype=complex)
-    for n, f in enumerate(freq):
-        s = 2j * math.pi * f
-        if gbw is None:
-            gain = np.inf
+    s = 2j * math.pi * freq
+    n = len(freq)
+    # unknowns: V1..V4, x1..x4, one system for each frequency
+    a = np.zeros((n, 8, 8), dtype=complex)
+    b = np.zeros((n, 8), dtype=complex)
+    for name, source, to, sign, _, _ in BRANCHES:
+        k = to - 1
+        g = 1 / resistors[name]
+        a[:, k, 4 + k] -= g
+        if source == "in":
+            if inject is None:
+                b[:, k] += sign * g
         else:
+            a[:, k, STATES.index(source)] -= sign * g
+    for k in range(4):
+        a[:, k, k] += s * c
+        a[:, k, 4 + k] -= s * c
+        # op-amp: x_k = e_k - V_k / A
+        a[:, 4 + k, 4 + k] = 1
+        if gbw is not None:
             unity, second = gbw if isinstance(gbw, tuple) else (gbw, None)
-            gain = 2 * math.pi * unity / s / (1 if second is None else 1 + s / (2 * math.pi * second))
-        # unknowns: V1..V4, x1..x4
-        a = np.zeros((8, 8), dtype=complex)
-        b = np.zeros(8, dtype=complex)
-        for name, source, to, sign, _, _ in BRANCHES:
-            k = to - 1
-            g = 1 / resistors[name]
-            a[k, 4 + k] -= g
-            if source == "in":
-                if inject is None:
-                    b[k] += sign * g
-            else:
-                a[k, STATES.index(source)] -= sign * g
-        for k in range(4):
-            a[k, k] += s * c
-            a[k, 4 + k] -= s * c
-            # op-amp: x_k = e_k - V_k / A
-            a[4 + k, 4 + k] = 1
-            if np.isfinite(gain):
-                a[4 + k, k] = 1 / gain
-        if inject is not None:
-            kind, k = inject
-            if kind == "i":
-                b[k - 1] -= 1
-            else:
-                b[4 + k - 1] = 1
-        out[n] = np.linalg.solve(a, b)[STATES.index(state)]
-    return out
+            a[:, 4 + k, k] = s / (2 * math.pi * unity) * (1 if second is None else 1 + s / (2 * math.pi * second))
+    if inject is not None:
+        kind, k = inject
+        if kind == "i":
+            b[:, k - 1] -= 1
+        else:
+            b[:, 4 + k - 1] = 1
+    return np.linalg.solve(a, b[..., None])[:, STATES.index(state), 0]
 
 
 def butterworth(freq, fc):
@@ -395,6 +407,146 @@ def shape(resistors, gbw=None, second=None):
     return fc, 20 * math.log10(abs(gain[0])), peak, dev
 
 
+def worst_shape(resistors, gbw=None):
+    """Deviation from a Butterworth with the same cutoff, 0.1 to 2 fc, 100 points a decade.
+
+    Returns the deviation of largest magnitude with its sign, the frequency
+    where it lies as a multiple of fc, and the passband gain in dB.
+    """
+    fine = np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)
+    gain = solve(fine, resistors, gbw=gbw)
+    dc = solve([100.0], resistors, gbw=gbw)[0]
+    level = 20 * np.log10(np.abs(gain) / abs(dc))
+    i = np.nonzero(level < -10 * math.log10(2))[0][0]
+    fc = math.exp(np.interp(-10 * math.log10(2), level[i - 1:i + 1][::-1],
+                            np.log(fine[i - 1:i + 1])[::-1]))
+    ratio = np.logspace(-1, math.log10(2), 131)
+    dev = deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw), fc, dc=dc)
+    k = int(np.argmax(np.abs(dev)))
+    return dev[k], ratio[k], 20 * math.log10(abs(dc))
+
+
+def fit_corrections(start=None):
+    """Whole-unit corrections with the least worst deviation over GBW_CASES.
+
+    Steepest descent: each step takes the best of every move of one branch by
+    up to three units and of two branches by one unit each, until none makes
+    the worst deviation fall; a passband gain more than 0.05 dB from 0 dB
+    counts against it.
+    """
+    exact = prototype_resistors()
+    unit, plain = units(exact, correction=None)
+    correction = dict(start or CORRECTION)
+
+    def cost(corr):
+        counts = {name: plain[name] + corr.get(name, 0) for name in plain}
+        if min(counts.values()) < 1:
+            return math.inf
+        built = rounded_resistors(unit, counts)
+        worst = 0.0
+        for case in GBW_CASES:
+            dev, _, gain = worst_shape(built, case)
+            worst = max(worst, abs(dev), 10 * max(0.0, abs(gain) - 0.05))
+        return worst
+
+    return descend(cost, correction)
+
+
+# Corner of each single-pole case, for reading measured sweeps.
+CASE_CORNERS = ("fast_hot", "typ", "fast_cold", "slow_cold")
+
+
+def shape_curve(resistors, gbw, ratio):
+    """Deviation from a Butterworth at the model's own cutoff, at ratio times it."""
+    fine = np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)
+    gain = solve(fine, resistors, gbw=gbw)
+    dc = solve([100.0], resistors, gbw=gbw)[0]
+    level = 20 * np.log10(np.abs(gain) / abs(dc))
+    i = np.nonzero(level < -10 * math.log10(2))[0][0]
+    fc = math.exp(np.interp(-10 * math.log10(2), level[i - 1:i + 1][::-1],
+                            np.log(fine[i - 1:i + 1])[::-1]))
+    return deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw), fc, dc=dc)
+
+
+def read_sweep(path, fc_hz):
+    """Ratio to fc and deviation in dB, 0.1 to 2 fc, of a cutoff bench's cutoff.dat."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 20:
+        raise ValueError(f"{path}: not a sweep of frequency and gain")
+    freq, gain = data[:, 0], data[:, 1]
+    ratio = freq / fc_hz
+    band = (ratio >= 0.1) & (ratio <= 2.0)
+    return ratio[band], deviation_db(freq[band], gain[band], fc_hz)
+
+
+def refine_corrections(measured, start=None):
+    """Whole-unit corrections from measured sweeps and the model's sensitivities.
+
+    measured maps each corner of CASE_CORNERS to (ratio, deviation) read on
+    the network built with start. The prediction for other corrections is the
+    measured deviation plus the change that the single-pole model gives for
+    the same change of units, so whatever the model lacks (the op-amps'
+    second pole and output stage, the strings' capacitance) stays as measured.
+    The search is that of fit_corrections.
+    """
+    exact = prototype_resistors()
+    unit, plain = units(exact, correction=None)
+    start = dict(CORRECTION if start is None else start)
+
+    def network(corr):
+        counts = {name: plain[name] + corr.get(name, 0) for name in plain}
+        return counts, rounded_resistors(unit, counts)
+
+    _, base = network(start)
+    reference = {corner: shape_curve(base, case, measured[corner][0])
+                 for corner, case in zip(CASE_CORNERS, GBW_CASES)}
+    gain0 = 20 * math.log10(abs(solve([100.0], base)[0]))
+
+    def cost(corr):
+        counts, built = network(corr)
+        if min(counts.values()) < 1:
+            return math.inf
+        worst = 10 * max(0.0, abs(20 * math.log10(abs(solve([100.0], built)[0])) - gain0) - 0.05)
+        for corner, case in zip(CASE_CORNERS, GBW_CASES):
+            ratio, dev = measured[corner]
+            predicted = dev + shape_curve(built, case, ratio) - reference[corner]
+            worst = max(worst, float(np.max(np.abs(predicted))))
+        return worst
+
+    return descend(cost, start)
+
+
+def descend(cost, correction):
+    """Steepest descent over whole-unit moves; returns the corrections and the cost."""
+    names = [name for name, *_ in BRANCHES]
+    moves = [{name: step} for name in names for step in (1, -1, 2, -2, 3, -3)]
+    moves += [{a: sa, b: sb} for i, a in enumerate(names) for b in names[i + 1:]
+              for sa in (1, -1) for sb in (1, -1)]
+    best = cost(correction)
+    while True:
+        trials = []
+        for move in moves:
+            trial = dict(correction)
+            for name, step in move.items():
+                trial[name] = trial.get(name, 0) + step
+            trials.append((cost(trial), trial))
+        value, trial = min(trials, key=lambda pair: pair[0])
+        if value >= best - 1e-4:
+            break
+        best, correction = value, trial
+    return {name: value for name, value in correction.items() if value}, best
+
+
+def state_peaks(resistors):
+    """Each state's largest gain from the input over 1 kHz to 1 MHz, and where, ideal op-amps."""
+    freq = np.logspace(3, 6, 601)
+    rows = []
+    for state in STATES:
+        level = np.abs(solve_state(freq, resistors, state))
+        rows.append((float(np.max(level)), float(freq[np.argmax(level)])))
+    return rows
+
+
 def report(ib):
     exact = prototype_resistors()
     unit, plain = units(exact, correction=None)
@@ -422,6 +574,14 @@ def report(ib):
         name = "ideal" if gbw is None else f"{gbw / 1e6:.1f} MHz"
         print(f"  {name:>8s}: cutoff {fc / 1e3:.2f} kHz, gain {dc:+.3f} dB, peaking {peak:.3f} dB, "
               f"deviation at 0.5/1/2 fc {dev[0]:+.3f} {dev[1]:+.3f} {dev[2]:+.3f} dB")
+    print("worst deviation from a Butterworth, 0.1 to 2 fc, corrected network:")
+    for case in GBW_CASES:
+        dev, at, _ = worst_shape(built, case)
+        print(f"  {case[0] / 1e6:.2f} MHz: {dev:+.3f} dB at {at:.2f} fc")
+    fc_ideal = shape(built)[0]
+    print("state peaks over the input, ideal op-amps:")
+    for state, (peak, where) in zip(STATES, state_peaks(built)):
+        print(f"  {state.upper()}: {peak:.3f} at {where / fc_ideal:.2f} fc")
     for f_mhz in (1.0, 2.0):
         g = solve([f_mhz * 1e6], built)[0]
         print(f"  attenuation at {f_mhz:g} MHz, ideal op-amps: {-20 * math.log10(abs(g) / abs(solve([1e3], built)[0])):.1f} dB")
@@ -443,7 +603,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--ib", type=float, default=5e-6 * 2 / 3, help="op-amp bias current for the noise budget, A")
     parser.add_argument("--netlist", action="store_true", help="write cells/aafnet4.spice")
+    parser.add_argument("--fit", action="store_true", help="search the whole-unit corrections on the model and print them")
+    parser.add_argument("--refine", nargs="+", metavar="SPEC_DIR",
+                        help="search them from the cutoff bench's sweeps of the present network at the four corners, "
+                             "in signoff's spec folders (SPEC_DIR/cutoff/CORNER)")
     args = parser.parse_args(argv)
+    if args.fit:
+        correction, worst = fit_corrections()
+        print(f"CORRECTION = {correction}  # worst deviation {worst:.3f} dB")
+        return 0
+    if args.refine:
+        measured = {}
+        for corner in CASE_CORNERS:
+            folders = [Path(d) / "cutoff" / corner for d in args.refine if (Path(d) / "cutoff" / corner).is_dir()]
+            if not folders:
+                parser.error(f"no cutoff sweep at {corner} in {args.refine}")
+            post = (folders[0] / "post.log").read_text()
+            match = re.search(r"^fc_khz = ([0-9.eE+-]+)$", post, re.M)
+            if not match:
+                parser.error(f"{folders[0]}/post.log gives no fc_khz")
+            measured[corner] = read_sweep(folders[0] / "cutoff.dat", 1e3 * float(match.group(1)))
+            print(f"{corner}: measured worst {np.max(np.abs(measured[corner][1])):.3f} dB")
+        correction, worst = refine_corrections(measured)
+        print(f"CORRECTION = {correction}  # predicted worst deviation {worst:.3f} dB")
+        return 0
     unit, counts, exact = report(args.ib)
     if args.netlist:
         path = ROOT / "cells" / "aafnet4.spice"

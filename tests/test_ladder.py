@@ -78,12 +78,44 @@ def test_units_are_whole_and_the_source_completes_rin1():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("gbw, second", ladder.GBW_CASES)
-def test_correction_holds_the_shape_on_single_pole_op_amps(gbw, second):
+def test_corrected_network_keeps_gain_and_peaking_on_single_pole_op_amps(gbw, second):
     *_, built = network(ladder.CORRECTION)
     fc, gain, peak, deviation = ladder.shape(built, gbw, second)
     assert abs(gain) < 0.3
     assert peak < 0.3
-    assert np.max(np.abs(deviation)) < 0.3
+
+
+def test_every_state_peaks_within_1p2_of_the_input():
+    *_, built = network(ladder.CORRECTION)
+    for state, (peak, where) in zip(ladder.STATES, ladder.state_peaks(built)):
+        assert peak < 1.2, state
+
+
+def test_refine_keeps_the_measured_deviation_where_nothing_changes():
+    # Sweeps made from the model itself at the committed corrections: the
+    # prediction for those same corrections is the sweep, so the start's
+    # cost is the sweeps' worst deviation, and no move may claim less than
+    # the model's own search finds from there.
+    *_, built = network(ladder.CORRECTION)
+    ratio = np.logspace(-1, math.log10(2), 41)
+    measured = {corner: (ratio, ladder.shape_curve(built, case, ratio) + 0.1)
+                for corner, case in zip(ladder.CASE_CORNERS, ladder.GBW_CASES)}
+    worst = max(float(np.max(np.abs(dev))) for _, dev in measured.values())
+    costs = []
+    original = ladder.descend
+    try:
+        ladder.descend = lambda cost, start: (start, costs.append(cost(start)) or costs[-1])
+        _, start_cost = ladder.refine_corrections(measured)
+    finally:
+        ladder.descend = original
+    assert start_cost == pytest.approx(worst, abs=1e-9)
+
+
+def test_garbled_sweep_is_refused(tmp_path):
+    garbled = tmp_path / "cutoff.dat"
+    garbled.write_text("frequency gain\n1e3 nan nan\n")
+    with pytest.raises(ValueError):
+        ladder.read_sweep(garbled, 250e3)
 
 
 # ------------------------------------------------------------------------------

@@ -80,3 +80,27 @@ def test_failed_sim_is_a_note_and_not_read(tmp_path):
     values, notes = survey.simulate_all("false", [("one", ["deck.toml"], tmp_path / "one")], 1, read)
     assert values == [None]
     assert notes == ["one: signoff sim exited 1: no message"]
+
+
+# ------------------------------------------------------------------------------
+# Runs that exit only because rows missed
+# ------------------------------------------------------------------------------
+
+class _Result:
+    def __init__(self, returncode, stdout):
+        self.returncode, self.stdout = returncode, stdout
+
+
+def test_a_run_with_only_missed_rows_is_read():
+    out = ("cutoff x: shape_db=-0.5\n"
+           "row cutoff, met: 250.26 kHz (at least 235, at most 265) at x\n"
+           "row butterworth_shape, missed: -0.5073 dB (at least -0.3, at most 0.3) at x\n")
+    assert survey.rows_missed(_Result(1, out)) == ["butterworth_shape"]
+
+
+def test_a_row_without_figure_keeps_the_run_failed():
+    out = ("row cutoff, met: 250.26 kHz (at least 235, at most 265) at x\n"
+           "row peaking, no figure: the run printed none at x\n")
+    assert survey.rows_missed(_Result(1, out)) == []
+    assert survey.rows_missed(_Result(2, "row cutoff, missed: 1 kHz at x\n")) == []
+    assert survey.rows_missed(_Result(1, "ngspice crashed\n")) == []

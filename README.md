@@ -41,11 +41,15 @@ leave the drawn filter at Q = 0.7071 in the middle of its corners. Each trim pin
 code 3, the centre code, so that an open pin has a defined level.
 
 In `aaf4` every term of the state equations comes in through its own resistor string, crossed for a
-plus sign. The states are scaled (V1 at 0.39, V2 at 1.28 and V3 at 1.67 of the output) to even out
-the conductance at the summing nodes, every resistor is a whole number of one 1.86 kohm rppd unit,
-and a few units in each branch correct for the op-amps' gain-bandwidth and the network's wiring.
-`sizing/ladder.py` computes the network and writes `cells/aafnet4.spice`. The resistors are scaled so
-that the passive corners need the two end codes, code 3 serving the typical filter.
+plus sign. The states are scaled (V1 at 0.66, V2 at 0.86 and V3 at 1.07) so that none peaks above
+about 1.2 times the output, every resistor is a whole number of one 1.81 kohm rppd unit, and a few
+units in each branch correct for the op-amps and the network's wiring, refined on the extracted
+filter's sweeps at the four corners. `sizing/ladder.py` computes the network and writes
+`cells/aafnet4.spice`. The resistors are scaled so that the passive corners need the two end codes,
+code 3 serving the typical filter. The op-amps' gain-bandwidth, which moves 1.5 to 1 over the
+corners, leaves the response up to 0.41 dB from a fourth-order Butterworth between 0.1 and 2 times
+the cutoff, against the 0.3 dB of aaf4's own row butterworth_shape, which stands unmet after three
+recorded attempts.
 
 ## Getting started
 
@@ -73,11 +77,12 @@ Newton's method, so a stale one costs run time and leaves every figure as it is.
 
 ## Results
 
-Every figure below comes from run `ci-b67d187`: `.ci/run` on a clean clone of b67d187 in a fresh
+Every figure below comes from run `RUNTAG`: `.ci/run` on a clean clone of RUNHASH in a fresh
 virtual environment with an empty HOME, on 8 cores, 2026-12-25. The tables are written from that
 run's `values.csv` files by `doc/characteristics.py`. aaf, the op-amp, bias, bias4, trimcap, aafnet
 and aafnet4 configurations ended in SIGNOFF PASS, and aaf4 in SIGNOFF OPEN with only the own row
-butterworth_shape missed, which stands in `signoff/pending`. **extracted** means that every leaf
+butterworth_shape missed, out of reach after three recorded attempts, which stands in
+`signoff/pending`. **extracted** means that every leaf
 block in the bench is the netlist that Magic extracted from its drawn layout, capacitance only, with
 estimated loads for the wires between the blocks. aaf4's network is simulated with its couplings
 below 1 fF moved to ground. **model** figures come from the Verilog-A model with the parameters that
@@ -103,14 +108,15 @@ in the datasheet's model parameters. The planted faults of aaf (damping resistor
 R2 drawn as one unit and the capacitor unit enlarged, the bit 2 driver drawn on trim1), of aaf4 (one
 crossing of aafnet4 wired straight) and of the blocks (one Miller capacitor's top via on the other
 side of the op-amp, one trim unit's plate on the wrong group) are patches to the layout or sizing
-scripts, and each was caught in the same run. Two stretch rows of aaf are missed and stand in
-`signoff/pending` with their figures and reasons, beside the trim range, which leaves the wcs
-corners at the end code 4 % under 250 kHz (a design target, no row), the aaf4 row
-butterworth_shape, and the time of CI. The datasheet is `doc/datasheet.rst`, the review findings
+scripts, and each was caught in the same run. Two stretch rows of aaf and the stretch row thd_90 of aaf4
+are missed and stand in `signoff/pending` with their figures and reasons, beside aaf's trim range,
+which leaves its wcs corners at the end code 4 % under 250 kHz (a design target, no row), and the
+aaf4 row butterworth_shape. The datasheet is `doc/datasheet.rst`, the review findings
 and their coverage are in `doc/design_review.rst`, the design failures met are in
 `doc/failures.rst`, and the records are in `doc/crossings.md` (run on the earlier circuit, before
 the blocks were drawn), `doc/thd_sweep.md`, `doc/trim_table.md`, `doc/model_spectra.md`,
-`doc/model_offset.md` and `doc/usage_notes.md`.
+`doc/model_offset.md`, `doc/usage_notes.md`, `doc/crossings4.md` (aaf4 at two crossings),
+`doc/psrr.md` and `doc/startup_mismatch.md`.
 
 ## Targets
 
