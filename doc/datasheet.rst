@@ -57,6 +57,18 @@ The runs named here are listed below.
 
    * - Run
      - What ran
+   * - ``ci-b88a4c2``
+     - ``.ci/run`` on a clean clone of commit b88a4c2 in a fresh virtual environment with an empty
+       HOME, 2026-12-25, 1171 s on 8 cores: ``signoff run`` of ``signoff/aaf.toml`` (SIGNOFF PASS)
+       and ``signoff/aaf4.toml`` (SIGNOFF OPEN, only butterworth_shape missed), and of the six block
+       configurations (each SIGNOFF PASS), every planted fault caught
+   * - ``ci-bf3aae0``
+     - ``.ci/run`` on a clean clone of commit bf3aae0, 2026-12-25, green, with aaf4's earlier network
+       whose V2 and V3 swung above the output (quoted for aaf4's THD before the state scaling)
+   * - ``crossings4-b88a4c2``, ``psrr-b88a4c2``, ``startup-mismatch-b88a4c2``, ``power-b88a4c2``
+     - ``make crossings4``, ``make psrr`` and ``make startup-mismatch`` (the signoff sim commands
+       that they run) and ``signoff sim`` of the power bench at the four corners, on tree b88a4c2,
+       extracted blocks
    * - ``ci-a92f6bd``
      - ``.ci/run`` on a clean clone of commit a92f6bd in a fresh virtual environment with an empty
        HOME, 2026-12-24, 1346 s on 8 cores with design-aid runs beside it: ``signoff run`` of
@@ -89,7 +101,10 @@ The runs named here are listed below.
    * - ``crossings-8caf139``
      - ``make crossings`` on tree 8caf139, extracted op-amp, 1821 s (crossings record)
 
-The first eight runs are of the present circuit, with all four leaf blocks drawn. The last three ran
+Run ``ci-b88a4c2`` and the design aids on tree b88a4c2 are of the present circuit of both filters;
+``ci-bf3aae0`` has the present aaf and aaf4's earlier network. The runs of trees a92f6bd, 29bf352
+and 1e1c2e8 have aaf with all four leaf blocks drawn, before a later change of the bias block's
+layout script (design review, U7), and are quoted as records of aaf. The last three ran
 on the earlier circuit, in which only the op-amp was drawn, the nulling resistor was 4.2 kohm, the
 damping resistor 50 kohm and the bias block had no separate cascode bias branch. Their figures are
 kept as design records and are marked as such where they are quoted.
@@ -129,7 +144,7 @@ The pins of the top cell are listed below.
 The sign-off corners are given in the table below; the input common mode is 0.6 V, the source
 1 kohm on each side, the load 2 pF on each output and the bias current 5 uA. Every testbench but
 the untrimmed offset bench first runs the trim search at 27 C and 1.2 V on the corner's models and
-then returns to the corner. The codes are those that every bench of run ``ci-a92f6bd`` printed.
+then returns to the corner. The codes are those that every bench of run ``ci-b88a4c2`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +190,7 @@ circuit.
 =============================
 
 The table gives every binding row of the specification and every stretch and own row of the
-sign-off configurations at each corner, from run ``ci-a92f6bd``, with all four leaf blocks
+sign-off configurations at each corner, from run ``ci-b88a4c2``, with all four leaf blocks
 extracted. It is written by
 ``doc/characteristics.py`` from the run's ``values.csv``. A row that the specification states at
 fewer corners shows "not run" elsewhere. Where a corner has several figures (the mismatch samples,
@@ -201,427 +216,427 @@ lower and an upper limit.
      - 255.3
      - 239.9
      - 244
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Output offset, mean -/+ 3 sigma, 30 samples
      - -7.5 to 7.5 mV
      - -3.125 / 3.782
      - -2.999 / 3.65
      - -3.221 / 3.887
      - -2.957 / 3.595
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - CMRR at 10 kHz, worst of 30 samples
      - at least 45 dB
      - 73.15
      - 72.93
      - 74.92
      - 75.46
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - THD, 0.8 Vppd at 20 kHz
      - at most -60 dBc
      - not run
      - -103.4
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Phase margin, op-amp 1 loop
      - at least 55 deg
      - 78.53
      - 73.51
      - 82.34
      - 87.64
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Phase margin, op-amp 2 loop
      - at least 55 deg
      - 67.14
      - 62.19
      - 71.2
      - 75.8
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 1
      - at least 45 deg
      - 63.4
      - 60.02
      - 66.49
      - 67.82
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 2
      - at least 45 deg
      - 57.69
      - 53.79
      - 61.2
      - 61.99
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Output noise, 1 kHz to 1 MHz
      - at most 100 uV
      - 64.11
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Supply power
      - at most 360 uW
      - 266.9
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Two-tone rejection, 20 kHz less 1 MHz, at typ
      - at least 20 dB
      - 23.69
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Two-tone rejection, 20 kHz less 1 MHz
      - at least 20 dB
      - 23.69
      - 23.59
      - 24.93
      - 24.46
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Start-up settling
      - at most 50 us
      - 0.8352
      - 0.7476
      - 0.9145
      - 0.9146
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Model cutoff against the extracted filter
      - -3 to 3 %
      - -0.891
      - -0.72
      - -1.149
      - -0.894
-     - model against extracted, ci-test
+     - model against extracted, ci-b88a4c2
    * - Output offset within 4 mV (stretch)
      - -4 to 4 mV
      - -3.125 / 3.782
      - -2.999 / 3.65
      - -3.221 / 3.887
      - -2.957 / 3.595
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Attenuation at 2 MHz on the model (stretch)
      - at least 34 dB
      - 35.88
      - 35.71
      - 37.24
      - 36.59
-     - model, ci-test
+     - model, ci-b88a4c2
    * - Passband peaking
      - at most 0.3 dB
      - 0.0002
      - 0
      - 0.0017
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Passband gain at 1 kHz
      - -0.3 to 0.3 dB
      - -0.0271
      - -0.0501
      - -0.0081
      - -0.0069
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Model cutoff at the searched code
      - 235 to 265 kHz
      - 253.9
      - 253.5
      - 237.1
      - 241.8
-     - model, ci-test
+     - model, ci-b88a4c2
    * - Phase margin, op-amp 2 loop, sampling capacitor open
      - at least 55 deg
      - 77.09
      - 72.37
      - 80.71
      - 86.88
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 2, sampling capacitor open
      - at least 45 deg
      - 63.46
      - 60.05
      - 66.56
      - 67.95
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Downward gain margin, CM loop 1
      - at least 20 dB
      - 35.94
      - 35.35
      - 36.82
      - 36.81
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Downward gain margin, CM loop 2
      - at least 20 dB
      - 43.46
      - 38.39
      - 44.81
      - 42.43
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 1 loop
      - at least 10 dB
      - 14.23
      - 13.28
      - 14.49
      - 11.29
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 2 loop
      - at least 10 dB
      - 13.87
      - 12.93
      - 14.13
      - 10.94
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 1
      - at least 10 dB
      - 24.9
      - 23.62
      - 25.82
      - 23.22
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 2
      - at least 10 dB
      - 20.32
      - 18.69
      - 21.81
      - 20.8
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Op-amp bench loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Q fitted from 1 kHz to 1 MHz
      - 0.693 to 0.7212
      - 0.7077
      - 0.7004
      - 0.7123
      - 0.7037
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Cutoff with the trim pins open
      - 235 to 265 kHz
      - 241.2
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Peaking with the trim pins open
      - at most 0.3 dB
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Supply current added by open trim pins
      - at most 1 uA
      - 0.0001
      - 0
      - 0.0021
      - 0.0005
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Trim pin pull against a driven pin
      - at most 50 nA
      - 33.62
      - 38.48
      - 34.55
      - 36.94
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Start-up settling, fast devices at 1.08 V
      - at most 50 us
      - not run
      - not run
      - 0.9148
      - 0.9102
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Op-amp input offset sigma, 30 samples (stretch)
      - at most 0.38 mV
      - 0.3229
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Op-amp input offset sigma, ideal resistors, 30 samples (stretch)
      - at most 0.38 mV
      - 0.3094
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Op-amp input noise at 100 kHz (stretch)
      - at most 20 nV/rtHz
      - 15.44
      - 12.51
      - 18.03
      - 11.72
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Op-amp loop crossover in integrator 1 (stretch)
      - at least 10 MHz
      - 12.42
      - 16.25
      - 10.12
      - 16.94
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Op-amp phase margin in integrator 1 (stretch)
      - at least 62 deg
      - 79.37
      - 74.45
      - 83.11
      - 88.7
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Loop gain of integrator 2 at 20 kHz (stretch)
      - at least 35 dB
      - 36.61
      - 37.79
      - 35.45
      - 39.47
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Bias block and both op-amps (stretch)
      - at most 225 uA
      - 222.5
      - 209.8
      - 233.1
      - 225
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - 4 Cu trim switch at 1.08 and 1.32 V (stretch)
      - at most 2100 ohm
      - 144.9
      - 1356
      - 59.39
      - 102.6
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Output noise of the resistors (stretch)
      - at most 52 uV
      - 52.98
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Output noise of op-amp 1 (stretch)
      - at most 38 uV
      - 29.15
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Output noise of op-amp 2 (stretch)
      - at most 38 uV
      - 21.28
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - opamp: Op-amp phase margin in integrator 1
      - at least 55 deg
      - 80.05
      - 75.49
      - 84.23
      - 90.08
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - opamp: Op-amp gain margin in integrator 1
      - at least 10 dB
      - 15.01
      - 13.95
      - 15.21
      - 11.51
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - opamp: Loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - opamp: N+ to substrate tie, farthest point
      - at most 20 um
      - 10.95
      - 10.95
      - 10.95
      - 10.95
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - opamp: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - bias: Bias output current error
      - at most 5 %
      - 0.2451
      - 0.5456
      - 0.9507
      - 0.5321
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - bias: N+ to substrate tie, farthest point
      - at most 20 um
      - 3.075
      - 3.075
      - 3.075
      - 3.075
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - bias: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - trimcap: Trim step error against the mean step
      - at most 10 %
      - 1.644
      - 1.821
      - 1.5
      - 1.491
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - trimcap: N+ to substrate tie, farthest point
      - at most 20 um
      - 5
      - 5
      - 5
      - 5
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - trimcap: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - aafnet: R2 over the feedback resistor, ratio error
      - at most 0.5 %
      - 4.659e-05
      - 0.0001805
      - 0.0002224
      - 0.0001089
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - aafnet: Damping over the feedback resistor, ratio error
      - at most 0.5 %
      - 0.0006086
      - 0.001639
      - 0.0006184
      - 0.0008803
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - aafnet: N+ to substrate tie, farthest point
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - aafnet: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
 
 .. characteristics: end
 
@@ -681,7 +696,7 @@ density and flicker corner from its ``.noise``. It runs the trimcap deck for the
 code and the resistor deck for the network at the corner's temperature. It then runs the
 transistor cutoff deck, whose shared trim search picks the code, runs the model at that code and
 prints both cutoffs. Nothing is shared between corners or cached. The parameters fitted in run
-``ci-a92f6bd`` are given below.
+``ci-b88a4c2`` are given below.
 
 .. model parameters: begin
 
@@ -689,7 +704,7 @@ prints both cutoffs. Nothing is shared between corners or cached. The parameters
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Parameter, run ci-test
+   * - Parameter, run ci-b88a4c2
      - typ
      - slow_cold
      - fast_hot
@@ -783,11 +798,11 @@ prints both cutoffs. Nothing is shared between corners or cached. The parameters
 .. model parameters: end
 
 The planted faults are patches to the layout scripts, which signoff applies to a copy of the
-project before it rebuilds the layout and extracts it. Each was caught in run ``ci-a92f6bd``.
+project before it rebuilds the layout and extracts it. Each was caught in run ``ci-b88a4c2``.
 
 - ``trim_bit2_on_trim1`` joins the input of the bit 2 driver of the trim capacitor to trim1. The
   trimcap deck then finds bit 1 worth 6 Cu and bit 2 nothing, the fitted capacitance carries that
-  into the model, and the own row model_fc fails at typ with 270.6 kHz, where no code lands near
+  into the model, and the own row model_fc fails at typ with 270.7 kHz, where no code lands near
   250 kHz.
 - ``damping_crossed`` draws the damping resistors to the opposite summing nodes, which puts both
   poles in the right half-plane. The row function_typ fails with 7.4 dB against 20 dB.
@@ -799,16 +814,16 @@ project before it rebuilds the layout and extracts it. Each was caught in run ``
 6. Typical curves
 =================
 
-The transistor curves are drawn by ``doc/plots.py`` from the data files of run ``ci-a92f6bd``, and
+The transistor curves are drawn by ``doc/plots.py`` from the data files of run ``ci-b88a4c2``, and
 the response over codes from the typ model parameters of the same run.
 
 .. figure:: figures/response.png
 
-   Differential response after trim at each corner, extracted blocks, run ``ci-a92f6bd``.
+   Differential response after trim at each corner, extracted blocks, run ``ci-b88a4c2``.
 
 .. figure:: figures/response_codes.png
 
-   Response at every code at typ, model with the parameters of run ``ci-a92f6bd``.
+   Response at every code at typ, model with the parameters of run ``ci-b88a4c2``.
 
 .. figure:: figures/model_noise.png
 
@@ -822,7 +837,7 @@ the response over codes from the typ model parameters of the same run.
 
 .. figure:: figures/thd_spectrum.png
 
-   Output spectrum of a 0.8 Vppd 20 kHz output at slow_cold, extracted blocks, run ``ci-a92f6bd``.
+   Output spectrum of a 0.8 Vppd 20 kHz output at slow_cold, extracted blocks, run ``ci-b88a4c2``.
 
 .. figure:: figures/thd_sweep.png
 
@@ -833,7 +848,7 @@ the response over codes from the typ model parameters of the same run.
 .. figure:: figures/two_tone.png
 
    Two-tone transient at typ, 0.2 V differential at 20 kHz and at 1 MHz, extracted blocks, run
-   ``ci-a92f6bd``.
+   ``ci-b88a4c2``.
 
 7. Error budgets
 ================
@@ -855,10 +870,10 @@ The cutoff shares are given against 250 kHz. The trim step is the residual that 
      - Source
    * - Trim step
      - up to 3.6 %
-     - +2.4 % (typ), +2.1 % (slow_cold), -4.1 % (fast_hot), -2.5 % (fast_cold) on the transistors
+     - +2.5 % (typ), +2.1 % (slow_cold), -4.0 % (fast_hot), -2.4 % (fast_cold) on the transistors
        after trim, at each corner's temperature and supply; fast_hot and fast_cold sit at the end
        code
-     - extracted blocks, row cutoff of run ``ci-a92f6bd``
+     - extracted blocks, row cutoff of run ``ci-b88a4c2``
    * - Temperature, -40 to 85 C
      - +-1.1 %
      - +0.8 % at -40 C and -0.9 % at 85 C (typ, code 2)
@@ -882,11 +897,11 @@ The cutoff shares are given against 250 kHz. The trim step is the residual that 
      - 0.3 %
      - below 0.1 %
      - analysis: the 4 Cu group's 1.36 kohm (slow_cold, 1.08 V, row trim_switch of run
-       ``ci-a92f6bd``) gives a loss tangent of omega R C4 (C4 / C) = 0.0008 at 250 kHz, which moves
+       ``ci-b88a4c2``) gives a loss tangent of omega R C4 (C4 / C) = 0.0008 at 250 kHz, which moves
        the cutoff by far less
 
-The transistor cutoff lies 0.69 to 1.11 % above the model's at the four corners (row model_cutoff of
-run ``ci-a92f6bd``). The model holds the fitted op-amps, resistors and capacitors but not the
+The transistor cutoff lies 0.72 to 1.15 % above the model's at the four corners (row model_cutoff of
+run ``ci-b88a4c2``). The model holds the fitted op-amps, resistors and capacitors but not the
 summing-node and output parasitics of the transistor filter, and the row model_cutoff allows 3 %.
 
 The output offset is 3 Vos1 - Vos2 to first order, so op-amp 1 reaches the output with a noise gain
@@ -905,7 +920,7 @@ and the outputs all sit at the common mode, so their mismatch reaches the output
    * - Op-amp 1, gain 3
      - 1.14 mV
      - 3 x 0.323 mV = 0.97 mV
-     - extracted blocks, row opamp_offset_sigma of run ``ci-a92f6bd``, which holds the first
+     - extracted blocks, row opamp_offset_sigma of run ``ci-b88a4c2``, which holds the first
        integrator's resistor mismatch too (the op-amp alone reads 0.309 mV, row
        opamp_offset_alone_sigma)
    * - Op-amp 2, gain 1
@@ -922,11 +937,11 @@ and the outputs all sit at the common mode, so their mismatch reaches the output
      - analysis; model, run ``model-offset-29bf352``
    * - Filter, 30 samples
      - 2.5 mV (7.5 mV row at 3 sigma)
-     - 1.025 mV at typ
-     - extracted blocks, row offset of run ``ci-a92f6bd``
+     - 1.151 mV at typ
+     - extracted blocks, row offset of run ``ci-b88a4c2``
 
 The output noise at typ splits as follows. The shares are the figures of the noise bench of run
-``ci-a92f6bd`` (rows noise_resistors, noise_op1 and noise_op2), summed from the individual noise
+``ci-b88a4c2`` (rows noise_resistors, noise_op1 and noise_op2), summed from the individual noise
 sources of the integrated ``.noise`` plot. They add in power to the total, and the rest is the bias
 block and the trim switches.
 
@@ -966,9 +981,9 @@ C(code) = Cu (14 + code) runs from 7.41 to 11.12 pF at typ. A switched unit is c
 of 44 um on the op-amp input side with an NMOS of 4 um in parallel, which holds the switch at
 1.32 V, and a small transmission gate ties the free plate of an open unit to the op-amp output. The
 trim search in ``benches/trim.inc`` keeps the code whose -3 dB point at 27 C and 1.2 V lies nearest
-to 250 kHz. In run ``ci-a92f6bd`` it chose code 2 at typ, 6 at slow_cold (rppd and cap_cmim both
+to 250 kHz. In run ``ci-b88a4c2`` it chose code 2 at typ, 6 at slow_cold (rppd and cap_cmim both
 low, bcs) and 0 at fast_hot and fast_cold (both high, wcs). The wcs corners thus use the end code,
-with no spare code beyond it, and fast_hot lands at 239.8 kHz, 2 % above the lower edge of the
+with no spare code beyond it, and fast_hot lands at 239.9 kHz, 2 % above the lower edge of the
 cutoff row. A process spread past the kit's wcs corners cannot be trimmed back into the row, while
 bcs keeps one code in hand. The trim pins default to code 3 when left open (section 2). The trim
 table record (run ``trim-table-29bf352``) gives the model's cutoff at every code, corner and
@@ -1030,7 +1045,7 @@ metal in each block's top cell. The blocks and their sizes are listed below. The
        both ends, and the p and n units of the CM-sense strings taking turns
 
 The areas are those that the block configurations printed (``signoff/bias.toml``,
-``signoff/trimcap.toml``, ``signoff/aafnet.toml``, ``signoff/opamp.toml``) in run ``ci-a92f6bd``. In
+``signoff/trimcap.toml``, ``signoff/aafnet.toml``, ``signoff/opamp.toml``) in run ``ci-b88a4c2``. In
 that run every block passed DRC with no error, LVS with a match and its own layout rules, and its
 capacitance-only extraction is the block in every filter bench. LVS does not compare resistor
 bodies, so the network's values are shown by the resistors bench on the extracted network (rows
@@ -1215,7 +1230,7 @@ corner), and the response between the cutoff and twice it moves with it by about
 row butterworth_shape holds the response from 0.1 to 2 times the cutoff within 0.3 dB of a
 fourth-order Butterworth with the measured cutoff, at every corner. The whole-unit corrections,
 refined on the measured sweeps, leave -0.40 dB at 1.54 fc at fast_hot and +0.41 dB at 2 fc at
-slow_cold, equal and opposite, with typ and fast_cold within 0.17 dB (run ``RUNTAG``). Neither a
+slow_cold, equal and opposite, with typ and fast_cold within 0.17 dB (run ``ci-b88a4c2``). Neither a
 resistor in series with each integrating capacitor nor equal noise gains at the summing nodes
 narrows that spread within the noise and power rows (design failure notes, 2.7), so the row stands
 unmet in ``signoff/pending`` with its three attempts. The figure below shows the response at every
@@ -1224,18 +1239,16 @@ corner against ``aaf`` at typ, and its deviation from the Butterworth.
 .. figure:: figures/response_aaf4.png
 
    aaf4 after trim at every corner and aaf at typ (top), and aaf4 less a fourth-order Butterworth
-   with the same -3 dB point (bottom), from run ``RUNTAG``.
+   with the same -3 dB point (bottom), from run ``ci-b88a4c2``.
 
 13.3 Characteristics
 --------------------
 
 The table gives each row of ``signoff/aaf4.toml`` with its figure at each corner (or the corners
-that the row names), read from the bench logs of run ``ci-857b383`` with the op-amp, trim
-capacitors, bias4 and aafnet4 extracted. The run predates the own row butterworth_shape, so the
-table gives the three rows that it replaced, at 0.5, 1 and 2 times the cutoff. The run's aaf4
-configuration did not finish: the loop-gain benches at typ, slow_cold and fast_hot lost their
-operating point and were stopped ("not finished"). The offset cells give the lowest and highest of
-the 30 fixed-seed mismatch samples at each corner, and the CMRR cells the worst sample.
+that the row names), written by ``doc/characteristics.py`` from the ``values.csv`` of run
+``ci-b88a4c2`` with the op-amp, trim capacitors, bias4 and aafnet4 extracted. Where a corner has
+several figures (the mismatch samples, the sampling capacitor open), the worst is given, or both
+bounds for a row with a lower and an upper limit.
 
 .. aaf4 characteristics: begin
 
@@ -1252,389 +1265,403 @@ the 30 fixed-seed mismatch samples at each corner, and the CMRR cells the worst 
      - Source
    * - Cutoff after trim
      - 235 to 265 kHz
-     - 251.1
-     - 252.6
-     - 250
-     - 254.8
-     - extracted, ci-test
+     - 250.3
+     - 250.8
+     - 250.1
+     - 253.2
+     - extracted, ci-b88a4c2
    * - Output offset, mean -/+ 3 sigma, 30 samples
      - -7.5 to 7.5 mV
-     - -2.848 / 3.155
-     - -2.755 / 3.044
-     - -2.951 / 3.27
-     - -2.732 / 3.014
-     - extracted, ci-test
+     - -3.589 / 3.38
+     - -3.464 / 3.261
+     - -3.68 / 3.473
+     - -3.428 / 3.221
+     - extracted, ci-b88a4c2
    * - CMRR at 10 kHz, worst of 30 samples
      - at least 45 dB
-     - 73.96
-     - 73.53
-     - 71.87
-     - 75.57
-     - extracted, ci-test
+     - 72.89
+     - 72.47
+     - 72.81
+     - 74.72
+     - extracted, ci-b88a4c2
    * - THD, 0.8 Vppd at 20 kHz
      - at most -60 dBc
      - not run
-     - -76.02
+     - -84.62
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Phase margin, op-amp 1 loop
      - at least 55 deg
-     - 73.65
-     - 69.79
-     - 77.03
-     - 81.7
-     - extracted, ci-test
+     - 74.55
+     - 70.29
+     - 78.32
+     - 82.41
+     - extracted, ci-b88a4c2
    * - Phase margin, op-amp 2 loop
      - at least 55 deg
-     - 74.3
-     - 70.13
-     - 78.04
-     - 82.22
-     - extracted, ci-test
+     - 72.77
+     - 68.86
+     - 76.26
+     - 81.09
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 1
      - at least 45 deg
-     - 61.2
-     - 58.05
-     - 64.04
-     - 64.83
-     - extracted, ci-test
+     - 61.05
+     - 57.91
+     - 63.89
+     - 64.76
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 2
      - at least 45 deg
-     - 60.6
-     - 57.44
-     - 63.47
-     - 64.37
-     - extracted, ci-test
+     - 60.76
+     - 57.53
+     - 63.67
+     - 64.5
+     - extracted, ci-b88a4c2
    * - Phase margin, op-amp 3 loop
      - at least 55 deg
-     - 72.89
-     - 68.84
-     - 76.5
-     - 81.07
-     - extracted, ci-test
+     - 73.29
+     - 69.38
+     - 76.78
+     - 81.45
+     - extracted, ci-b88a4c2
    * - Phase margin, op-amp 4 loop
      - at least 55 deg
-     - 61.86
-     - 57.75
-     - 65.59
-     - 69.69
-     - extracted, ci-test
+     - 62.85
+     - 58.59
+     - 66.73
+     - 70.5
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 3
      - at least 45 deg
-     - 60.6
-     - 57.38
-     - 63.51
-     - 64.39
-     - extracted, ci-test
+     - 60.87
+     - 57.68
+     - 63.76
+     - 64.6
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 4
      - at least 45 deg
-     - 54.97
-     - 51.26
-     - 58.27
-     - 58.77
-     - extracted, ci-test
+     - 55
+     - 51.31
+     - 58.29
+     - 58.78
+     - extracted, ci-b88a4c2
    * - Output noise, 1 kHz to 1 MHz
      - at most 100 uV
-     - 73.97
+     - 80.23
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Supply power
      - at most 360 uW
      - 347.5
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Two-tone rejection, 20 kHz less 1 MHz, at typ
      - at least 20 dB
-     - 47.54
+     - 47.83
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Two-tone rejection, 20 kHz less 1 MHz
      - at least 20 dB
-     - 47.54
-     - 47.06
-     - 47.97
-     - 47.13
-     - extracted, ci-test
+     - 47.83
+     - 47.35
+     - 48.27
+     - 47.42
+     - extracted, ci-b88a4c2
    * - Start-up settling
      - at most 50 us
-     - 0.9186
-     - 0.8176
+     - 0.9149
+     - 0.8165
+     - 1.01
      - 1.013
-     - 1.014
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Model cutoff against the extracted filter
      - -3 to 3 %
-     - -1.191
-     - -0.944
-     - -1.549
-     - -1.044
-     - model against extracted, ci-test
+     - -1.178
+     - -0.933
+     - -1.539
+     - -1.047
+     - model against extracted, ci-b88a4c2
    * - Output offset within 4 mV (stretch)
      - -4 to 4 mV
-     - -2.848 / 3.155
-     - -2.755 / 3.044
-     - -2.951 / 3.27
-     - -2.732 / 3.014
-     - extracted, ci-test
+     - -3.589 / 3.38
+     - -3.464 / 3.261
+     - -3.68 / 3.473
+     - -3.428 / 3.221
+     - extracted, ci-b88a4c2
    * - Attenuation at 2 MHz on the model (stretch)
      - at least 34 dB
-     - 72.33
-     - 71.58
-     - 73.09
-     - 71.64
-     - model, ci-test
+     - 72.7
+     - 71.94
+     - 73.47
+     - 71.99
+     - model, ci-b88a4c2
    * - Passband peaking
      - at most 0.3 dB
-     - 0.1581
-     - 0.088
-     - 0.2365
-     - 0.1299
-     - extracted, ci-test
+     - 0.0889
+     - 0.0354
+     - 0.1553
+     - 0.0643
+     - extracted, ci-b88a4c2
    * - Passband gain at 1 kHz
      - -0.3 to 0.3 dB
-     - -0.0731
-     - -0.0861
-     - -0.0613
-     - -0.0227
-     - extracted, ci-test
+     - 0.0495
+     - 0.0251
+     - 0.0708
+     - 0.1044
+     - extracted, ci-b88a4c2
    * - Response less fourth-order Butterworth, worst from 0.1 to 2 fc
      - -0.3 to 0.3 dB
-     - 0.2926
-     - 0.2753
-     - -0.4663
-     - 0.2539
-     - extracted, ci-test
+     - 0.1635
+     - 0.4099
+     - -0.4014
+     - 0.1481
+     - extracted, ci-b88a4c2
    * - Attenuation at 2 MHz
      - at least 65 dB
-     - 70.45
-     - 70.13
-     - 70.85
-     - 70.57
-     - extracted, ci-test
+     - 70.82
+     - 70.48
+     - 71.23
+     - 70.92
+     - extracted, ci-b88a4c2
    * - Model cutoff at the searched code
      - 235 to 265 kHz
-     - 248.1
-     - 250.2
-     - 246.1
-     - 252.1
-     - model, ci-test
+     - 247.3
+     - 248.5
+     - 246.2
+     - 250.5
+     - model, ci-b88a4c2
    * - Phase margin, op-amp 4 loop, sampling capacitor open
      - at least 55 deg
-     - 71.06
-     - 67.22
-     - 74.42
-     - 79.82
-     - extracted, ci-test
+     - 72.01
+     - 68.02
+     - 75.5
+     - 80.6
+     - extracted, ci-b88a4c2
    * - Phase margin, CM loop 4, sampling capacitor open
      - at least 45 deg
      - 60.65
      - 57.42
-     - 63.61
-     - 64.52
-     - extracted, ci-test
+     - 63.6
+     - 64.51
+     - extracted, ci-b88a4c2
    * - Downward gain margin, CM loop 1
      - at least 20 dB
-     - 34.1
-     - 33.62
-     - 34.93
-     - 34.99
-     - extracted, ci-test
+     - 34.86
+     - 34.26
+     - 35.78
+     - 35.71
+     - extracted, ci-b88a4c2
    * - Downward gain margin, CM loop 2
      - at least 20 dB
-     - 53.39
-     - 52.21
-     - 56.08
-     - 54.01
-     - extracted, ci-test
+     - 44.76
+     - 43.7
+     - 46.36
+     - 45.45
+     - extracted, ci-b88a4c2
    * - Downward gain margin, CM loop 3
      - at least 20 dB
+     - 77.33
+     - 73.3
      - 200
-     - 87.7
-     - 200
-     - 103.2
-     - extracted, ci-test
+     - 77.34
+     - extracted, ci-b88a4c2
    * - Downward gain margin, CM loop 4
      - at least 20 dB
-     - 34.83
-     - 34.64
-     - 35.55
-     - 35.83
-     - extracted, ci-test
+     - 37.18
+     - 36.97
+     - 37.97
+     - 38.17
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 1 loop
      - at least 10 dB
-     - 18.68
-     - 17.39
-     - 19.26
-     - 16.08
-     - extracted, ci-test
+     - 18.57
+     - 17.29
+     - 19.16
+     - 15.98
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 2 loop
      - at least 10 dB
-     - 18.65
-     - 17.38
-     - 19.21
-     - 15.97
-     - extracted, ci-test
+     - 18.59
+     - 17.33
+     - 19.16
+     - 15.93
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 3 loop
      - at least 10 dB
-     - 18.64
-     - 17.37
-     - 19.22
-     - 16
-     - extracted, ci-test
+     - 18.57
+     - 17.3
+     - 19.13
+     - 15.89
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 4 loop
      - at least 10 dB
-     - 20.89
-     - 19.28
-     - 21.82
-     - 19.27
-     - extracted, ci-test
+     - 20.91
+     - 19.3
+     - 21.81
+     - 19.24
+     - extracted, ci-b88a4c2
    * - Gain margin, op-amp 4 loop, sampling capacitor open
      - at least 10 dB
-     - 18.28
-     - 16.99
-     - 18.9
-     - 15.78
-     - extracted, ci-test
+     - 18.26
+     - 16.98
+     - 18.87
+     - 15.73
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 1
      - at least 10 dB
-     - 23.43
-     - 22.01
-     - 25.04
-     - 25.52
-     - extracted, ci-test
+     - 23.24
+     - 21.82
+     - 24.85
+     - 25.4
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 2
      - at least 10 dB
-     - 23.67
-     - 22.22
-     - 25.32
-     - 25.82
-     - extracted, ci-test
+     - 23.32
+     - 21.89
+     - 24.98
+     - 25.61
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 3
      - at least 10 dB
-     - 23.32
-     - 21.88
-     - 24.96
-     - 25.58
-     - extracted, ci-test
+     - 23.57
+     - 22.13
+     - 25.22
+     - 25.74
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 4
      - at least 10 dB
-     - 17.97
-     - 16.61
-     - 19.43
-     - 20.76
-     - extracted, ci-test
+     - 18.05
+     - 16.69
+     - 19.52
+     - 20.85
+     - extracted, ci-b88a4c2
    * - Gain margin, CM loop 4, sampling capacitor open
      - at least 10 dB
-     - 22.73
-     - 21.33
-     - 24.33
-     - 24.99
-     - extracted, ci-test
+     - 22.85
+     - 21.45
+     - 24.46
+     - 25.11
+     - extracted, ci-b88a4c2
    * - Loops that cross 0 dB more than once
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Loops that cross 0 dB more than once, sampling capacitor open
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Cutoff with the trim pins open
      - 235 to 265 kHz
-     - 251.1
+     - 250.3
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Peaking with the trim pins open
      - at most 0.3 dB
-     - 0.1581
-     - 0.1635
-     - 0.1456
-     - 0.0712
-     - extracted, ci-test
+     - 0.0889
+     - 0.0899
+     - 0.0801
+     - 0.0239
+     - extracted, ci-b88a4c2
    * - Supply current added by open trim pins
      - at most 1 uA
-     - 0.0003
+     - 0.0002
      - 0
      - 0.0098
      - 0.0009
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Trim pin pull against a driven pin
      - at most 50 nA
      - 33.67
      - 38.49
      - 32.29
      - 37.15
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
+   * - Op-amp output headroom to either rail, 0.8 Vppd at each state's peaking frequency
+     - at least 150 mV
+     - not run
+     - 246.5
+     - not run
+     - not run
+     - extracted, ci-b88a4c2
+   * - THD, 0.8 Vppd at 20 kHz, against aaf's figure (stretch)
+     - at most -90 dBc
+     - not run
+     - -84.62
+     - not run
+     - not run
+     - extracted, ci-b88a4c2
    * - Output noise of the resistors (stretch)
      - at most 75 uV
-     - 60.85
+     - 66.72
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - Output noise of the four op-amps (stretch)
      - at most 60 uV
-     - 42.05
+     - 44.55
      - not run
      - not run
      - not run
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - bias4: Bias output current error
      - at most 5 %
      - 0.3979
      - 0.3449
      - 1.188
      - 0.6363
-     - extracted, ci-test
+     - extracted, ci-b88a4c2
    * - bias4: N+ to substrate tie, farthest point
      - at most 20 um
      - 3.075
      - 3.075
      - 3.075
      - 3.075
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - bias4: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - aafnet4: Resistor ratios against their unit counts, worst
      - at most 0.5 %
-     - 0.0006711
-     - 0.0004503
-     - 0.0003515
-     - 0.0003045
-     - extracted, ci-test
+     - 0.0004878
+     - 0.0003879
+     - 0.0003406
+     - 0.0002951
+     - extracted, ci-b88a4c2
    * - aafnet4: N+ to substrate tie, farthest point
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
    * - aafnet4: Gaps under the wide-metal spacing rules
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - layout, ci-test
+     - layout, ci-b88a4c2
 
 .. aaf4 characteristics: end
 
@@ -1644,14 +1671,14 @@ the 30 fixed-seed mismatch samples at each corner, and the CMRR cells the worst 
 The noise budget of the plan gives the resistors 75 uVrms and the four op-amps 60 uVrms in power.
 ``sizing/ladder.py`` estimates 64.9 and 47.8 uVrms on ideal integrators with the op-amp's measured
 input noise scaled to 3.33 uA, and the noise bench reads 66.7 and 44.7 uVrms, 80.3 uVrms in all
-(typ, run ``RUNTAG``). The lower state swings of 13.5 cost the resistors' share 6 uVrms against
+(typ, run ``ci-b88a4c2``). The lower state swings of 13.5 cost the resistors' share 6 uVrms against
 the network that ran V2 and V3 above the output. For 1 Vppd at the input each op-amp output delivers
 at most 9.9 uA peak, against the 23 uA of each side of its second stage at 3.33 uA.
 
 Power is 347.5 uW at typ against the 360 uW row, which the specification states at typ. The power
 bench at every corner (design aid, ``signoff sim signoff/aaf4.toml power --corner
-typ,slow_cold,fast_hot,fast_cold`` and the same for ``signoff/aaf.toml``, run ``POWERTAG`` on the
-blocks of run ``RUNTAG``) gives the figures below. The fast corners draw more because the supply is
+typ,slow_cold,fast_hot,fast_cold`` and the same for ``signoff/aaf.toml``, run ``power-b88a4c2`` on
+tree b88a4c2) gives the figures below. The fast corners draw more because the supply is
 1.32 V and the op-amps' current mirrors gain at fast process; the row holds at typ only.
 
 .. power by corner: begin
@@ -1687,10 +1714,37 @@ specification's 0.8 Vppd drive applied at each inner state's peaking frequency i
 (``benches/headroom.sp``). The bench reads, peak on each side:
 
 .. state swings: begin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Op-amp output
+     - Peak a side (mV)
+     - Over the output's
+   * - V1 (op-amp 1)
+     - 229.3
+     - 1.14
+   * - V2 (op-amp 2)
+     - 231.2
+     - 1.15
+   * - V3 (op-amp 3)
+     - 226.1
+     - 1.13
+   * - V4, the output (op-amp 4)
+     - 200.3
+     - 1.00
+   * - Least headroom to either rail, any output
+     - 246.5
+     - at least 150 mV
+
+Each figure is the largest over the three drives, at slow_cold in run ``ci-b88a4c2``.
+
 .. state swings: end
 
-aaf4's THD at the specification's condition (slow_cold, 0.8 Vppd at 20 kHz) reads -84.4 dBc, up
-from -76.0 dBc with V2 and V3 above the output, against aaf's -103.4 dBc; the stretch row thd_90
+aaf4's THD at the specification's condition (slow_cold, 0.8 Vppd at 20 kHz) reads -84.6 dBc (run
+``ci-b88a4c2``), up from -76.0 dBc with V2 and V3 above the output (run ``ci-bf3aae0``), against
+aaf's -103.4 dBc; the stretch row thd_90
 (at most -90 dBc) is not met and is listed in ``signoff/pending``.
 
 13.6 Layout
@@ -1699,7 +1753,9 @@ from -76.0 dBc with V2 and V3 above the output, against aaf's -103.4 dBc; the st
 ``aafnet4`` is drawn by ``layout/aafnet4.py`` from the units of its generated netlist, so a change
 of the counts redraws it. Each integrator's branches run as one string of p and n units taking turns
 in two rows facing a channel that holds only its summing nodes, with dummies at both ends of every
-row; the CM-sense serpentines sit in a row of their own. ``bias4`` is drawn by ``layout/bias4.py``:
+row; the CM-sense serpentines sit in a row of their own. A net that reaches more than one channel
+rises on a Metal3 column beside the rows, and the p and n nets of a pair take neighbouring columns
+on the same side, so that both halves see the same wiring. ``bias4`` is drawn by ``layout/bias4.py``:
 its eleven PMOS mirror units in one row (turnaround units at both ends and in the middle, the four
 outputs mirrored about the centre) with dummies, and its cascodes grouped per output in a second
 row.
@@ -1713,8 +1769,8 @@ row.
      - Area (um2)
      - Checks
    * - aafnet4
-     - 500.0 x 253.0
-     - 126,500
+     - 474.0 x 246.3
+     - 116,700
      - DRC, LVS, rules and the ratio row (``signoff/aafnet4.toml``)
    * - bias4
      - 67.4 x 41.2
@@ -1740,7 +1796,60 @@ notes, 2.4). The response at 2 fc moves by 0.04 dB between the two at typ.
 ``model/aaf4.va`` follows the state equations with four single-pole op-amps, the nine resistor
 strings and the trimmed capacitance, for OpenVAF. Each string is a tee with two thirds of its body
 capacitance in the middle, the capacitance per kohm that the resistor deck of aafnet4 measures from
-the phase of rf12 (94 units, one short of r23), given per kohm because every string is made of the
-same unit. The model bench fits the op-amps at aaf4's bias, the trim capacitor and the network at
-each corner, exactly as for ``aaf``. Its cutoff lies -1.64 to -0.95 % from the extracted filter's,
-and its attenuation at 2 MHz is at least 71.6 dB (run ``ci-857b383``).
+the phase of rf12 (42 units), given per kohm because every string is made of the same unit. The model bench fits the op-amps at aaf4's bias, the trim capacitor and the network at
+each corner, exactly as for ``aaf``. Its cutoff lies -1.54 to -0.93 % from the extracted filter's,
+and its attenuation at 2 MHz is at least 71.9 dB (run ``ci-b88a4c2``).
+
+13.8 Supply rejection and start-up under mismatch, both filters
+---------------------------------------------------------------
+
+The specification sets no supply-rejection limit. ``make psrr`` puts 20 mV on vdd at 10 kHz and
+1 MHz at typ, with the nominal filter and three fixed-seed mismatch samples, and gives each output
+in dB under the 20 mV (``doc/psrr.md``, tree b88a4c2):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Filter
+     - Differential, 10 kHz
+     - Differential, 1 MHz
+     - Common mode, 10 kHz
+     - Common mode, 1 MHz
+   * - aaf, nominal
+     - 118.7
+     - 102.6
+     - 54.3
+     - 15.8
+   * - aaf, worst of 3 samples
+     - 82.0
+     - 69.8
+     - 53.5
+     - 15.8
+   * - aaf4, nominal
+     - 115.3
+     - 87.7
+     - 51.9
+     - 12.5
+   * - aaf4, worst of 3 samples
+     - 80.8
+     - 59.6
+     - 51.8
+     - 12.5
+
+A matched filter passes no supply ripple to its differential output; the samples' mismatch lets
+through at most 1.8 uV of the 20 mV at 10 kHz and 21 uV at 1 MHz. The output common mode follows
+the supply 52 to 54 dB down at 10 kHz but only 12.5 to 16 dB down at 1 MHz, beyond the common-mode
+loops' crossover (3 to 5 MHz): an ADC that samples differentially rejects it, but a supply with
+1 MHz ripple moves the common mode of the sampled pair by a quarter of the ripple.
+
+``make startup-mismatch`` ramps the supply of both filters from 0 V at slow_cold with every node at
+0 V, nominal and with ten fixed-seed mismatch samples (``doc/startup_mismatch.md``, tree b88a4c2).
+The nominal filters settle within 5 mV in 0.75 us (aaf) and 0.82 us (aaf4). Nine samples of aaf
+settle within 0.71 to 1.14 us and eight of aaf4 within 0.82 to 2.47 us. Sample 10 of aaf and
+samples 4 and 5 of aaf4 end their runs 6.3, 5.4 and 5.2 mV off, which the bench reads as not
+settled. Each of the three, run again to 140 us, holds its outputs to the microvolt from 40 to
+139 us (sample 10 of aaf from 20 us), with a differential output of 0.22, -1.01 and 2.01 mV and a common mode 6.3, 5.4 and 5.2 mV above
+the input's 600 mV: the filters have started, and the misses are the common-mode loops' offset under
+mismatch against the bench's 5 mV window (design failure notes, 2.9).
+

@@ -351,8 +351,8 @@ attempts.
        drawing follows it (design failure notes, 2.6).
      - Own row headroom of ``signoff/aaf4.toml`` at slow_cold: every op-amp output at least 150 mV
        from either rail with 0.8 Vppd at each inner state's peaking frequency
-       (``benches/headroom.sp``), 246.6 mV. Stretch row thd_90 (at most -90 dBc at slow_cold),
-       -84.4 dBc and listed in ``signoff/pending``. test_every_state_peaks_within_1p2_of_the_input
+       (``benches/headroom.sp``), 246.5 mV in run ``ci-b88a4c2``. Stretch row thd_90 (at most -90 dBc
+       at slow_cold), -84.6 dBc and listed in ``signoff/pending``. test_every_state_peaks_within_1p2_of_the_input
        in ``tests/test_ladder.py``.
    * - U4
      - The cutoff grid moved the 2 fc figure. The cutoff bench's 40 points a decade, interpolated

@@ -380,10 +380,10 @@ the DC ratio V3 / V4 to r43 / rd4 = 46 / 23 = 2. With ideal op-amps V2 peaked at
 times the input. The headroom bench (``benches/headroom.sp``, 0.8 Vppd at each inner state's peaking
 frequency) read V2 and V3 at 431 and 436 mV peak a side against 199 mV at the output, 162 mV from
 the rail at typ and 1.2 V (signoff sim at typ on the extracted blocks); at 1.08 V that leaves some
-40 mV. aaf4's THD at slow_cold was -76.0 dBc against aaf's -103.4 dBc. ``sizing/ladder.py`` now
+40 mV. aaf4's THD at slow_cold was -76.0 dBc against aaf's -103.4 dBc (run ``ci-bf3aae0``). ``sizing/ladder.py`` now
 scales V1 by 0.66, V2 by 0.86 and V3 by 1.07 (whole units of rin1, r21 and r43), so that each state
-peaks at 1.10 to 1.13 times the input with ideal op-amps; the bench reads 229, 240 and 234 mV against
-201 mV at the output, and 358 mV of headroom at typ. The own row headroom (at least 150 mV at
+peaks at 1.10 to 1.13 times the input with ideal op-amps. At slow_cold the bench reads 229, 231 and
+226 mV against 200 mV at the output, and 246.5 mV of headroom (run ``ci-b88a4c2``). The own row headroom (at least 150 mV at
 slow_cold) and the stretch row thd_90 (at most -90 dBc) hold them. Lower swings would cost noise:
 the resistors' share on the model rises from 64 to 74 uVrms with V1 at 0.39.
 
@@ -395,8 +395,10 @@ With the states scaled down (2.6) the noise gains of the four integrators moved 
 single-pole model for the worst deviation over 0.1 to 2 fc gave 0.49 dB on the model. On the
 extracted filter that network read +0.54 dB at 2 fc at typ and +0.92 dB at slow_cold, where the
 model gave 0.00 and +0.48 dB: the model's gain-bandwidths, fitted on the previous network, do not
-carry over, and at typ no one gain-bandwidth fits the sweeps of both networks within 0.05 dB.
-The attempts on the row butterworth_shape:
+carry over, and at typ no one gain-bandwidth fits the sweeps of both networks within 0.05 dB. The
+model has neither the strings' body capacitance (2.5) nor the op-amps' second pole and output
+stage; the op-amp bench itself reads 11.8 MHz at typ, so its fitted 6.15 MHz stood in for them too.
+The attempts on the row butterworth_shape, each with its record in ``doc/attempts/``:
 
 1. Whole-unit corrections refined on the measured sweeps (``sizing/ladder.py --refine``): the
    extracted deviation at each corner is kept, and only the change that the model predicts for a
@@ -408,12 +410,13 @@ The attempts on the row butterworth_shape:
    the trim range (2.8), the worst reads 0.410 dB: -0.401 dB at 1.54 fc at fast_hot and +0.410 dB
    at 2 fc at slow_cold.
 2. A resistor in series with each integrating capacitor, to cancel the op-amps' lag (single-pole
-   model, the same resistor in all eight): from 0 to 5 kohm the difference between the fast_hot
-   and slow_cold curves stays 0.93 to 1.05 dB, so the resistor only moves the centre, as the
-   corrections do, and the worst deviation cannot fall below about half that spread.
+   model, the same resistor in all eight, ``sizing/shape_attempts.py series``): from 0 to 5 kohm
+   the fast_hot and slow_cold curves stay 0.92 to 1.04 dB apart, so the resistor only moves the
+   centre, as the corrections do, and the worst deviation cannot fall below about half that spread.
 3. Equal noise gains, by a resistor across the summing nodes of each integrator with the lower
-   gain (single-pole model, corrections searched again): 0.31 to 0.32 dB, with the resistors' noise at 96
-   to 106 uVrms and 124 to 146 uVrms in all against the 100 uVrms row, so it was not built.
+   gain (single-pole model, corrections searched again, ``sizing/shape_attempts.py shunt``):
+   0.24 dB on the model, but 138 uVrms of noise in all (resistors 102, op-amps 93) against the
+   100 uVrms row, so it was not built.
 
 More gain-bandwidth would shrink the spread, but it grows only as the op-amps' current, and 1.3
 times more would need about 90 uW above the 347.5 uW that aaf4 draws at typ against its 360 uW
@@ -435,6 +438,21 @@ at 242.0 kHz on the transistors at 27 C while its bcs corners use code 6 and lea
 (run ``trim-table-29bf352``), so a network about 1.6 % lower
 would centre it, but every serpentine length of aafnet would have to be fitted again; the item
 trim-centring stays in ``signoff/pending``.
+
+2.9 Start-up window against the common-mode offset under mismatch
+-----------------------------------------------------------------
+
+The start-up bench takes the outputs as settled when both the differential output and the output
+common mode less the input's lie within 5 mV. With ten mismatch samples at slow_cold (``make
+startup-mismatch``), sample 10 of aaf and samples 4 and 5 of aaf4 ended their runs 6.3, 5.4 and
+5.2 mV off, and the bench gave no figure. The same decks run to 140 us (ngspice on the runs' own
+decks, with the kit's ``.spiceinit``) hold every output to the microvolt from 40 to 139 us (sample 10
+of aaf from 20 us): the
+differential outputs sit at 0.22, -1.01 and 2.01 mV, within the samples' offsets, and the common
+mode 6.3, 5.4 and 5.2 mV above the input's. The filters start; the common-mode loop's offset under
+mismatch is larger than the bench's window. No row holds the output common mode, and the
+specification's start-up row is judged on the nominal filter, which settles in 0.75 us (aaf) and
+0.82 us (aaf4). No change is made; the record is ``doc/startup_mismatch.md``.
 
 3. Continuous integration
 =========================
@@ -545,6 +563,8 @@ A coarser step in the two-tone bench was tried and dropped: at 32 points per 1 M
 
 With all of the above, ``.ci/run`` on a clean clone of bf3aae0 in a fresh virtual environment with
 an empty HOME, 8 cores, was green in 19.6 minutes wall and 107.3 CPU-minutes for ``make test``
-(1177 s and 6439 s; some design runs shared the machine for part of it). The longest runs were
-aaf4's two-tone bench, 173 to 190 s at each corner, its model bench at fast_cold (175 s) and its
-planted fault with its own build (170 s). The final run's figures are in the closing records.
+(1177 s and 6439 s; some design runs shared the machine for part of it). Run ``ci-b88a4c2``, with
+aaf4's new network and its headroom bench, took 19.3 minutes and 111.1 CPU-minutes (1156 s and
+6667 s) on an otherwise idle machine. Its longest runs were aaf4's two-tone bench, 173 to 195 s at
+each corner, its planted fault with its own build (185 s), its model bench at fast_cold (168 s)
+and its trim-pins-open bench at slow_cold (142 s).

@@ -163,11 +163,14 @@ def rounded_resistors(unit, counts):
 # poles mirrored into the right half-plane, which parasitic phase then moves
 # the wrong way.
 
-def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None, state="v4"):
+def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None, state="v4", rz=0.0, shunt=None):
     """Output V4, or another state, for 1 V at the input, or for a unit injection.
 
     inject = ("i", k): 1 A into summing node k, input grounded.
     inject = ("e", k): 1 V in series with the non-inverting input of op-amp k.
+    rz: a resistor in series with every integrating capacitor, in ohm.
+    shunt: {k: conductance} from summing node k to ground, in S (on the chip a
+    resistor of twice 1 / conductance across the pair of summing nodes).
     """
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     s = 2j * math.pi * freq
@@ -184,9 +187,10 @@ def solve(freq, resistors, c=C_CENTRE, gbw=None, inject=None, state="v4"):
                 b[:, k] += sign * g
         else:
             a[:, k, STATES.index(source)] -= sign * g
+    cap = s * c / (1 + s * rz * c)
     for k in range(4):
-        a[:, k, k] += s * c
-        a[:, k, 4 + k] -= s * c
+        a[:, k, k] += cap
+        a[:, k, 4 + k] -= cap + (shunt or {}).get(k + 1, 0.0)
         # op-amp: x_k = e_k - V_k / A
         a[:, 4 + k, 4 + k] = 1
         if gbw is not None:
@@ -246,12 +250,16 @@ def opamp_density(freq, ib):
     return white * np.sqrt(1 + corner / np.asarray(freq))
 
 
-def noise_budget(resistors, ib, c=C_CENTRE):
+def noise_budget(resistors, ib, c=C_CENTRE, shunt=None):
     """Integrated differential output noise, 1 kHz to 1 MHz, in V rms: (resistors, [op-amps])."""
     freq = np.logspace(3, 6, 301)
     res_power = np.zeros(len(freq))
+    for k, conductance in (shunt or {}).items():
+        # each half of a shunt: 4kT G into its virtual ground, as for a branch
+        z = solve(freq, resistors, c, inject=("i", k), shunt=shunt)
+        res_power += 2 * 4 * KT * conductance * np.abs(z) ** 2
     for name, _, to, _, _, _ in BRANCHES:
-        z = solve(freq, resistors, c, inject=("i", to))
+        z = solve(freq, resistors, c, inject=("i", to), shunt=shunt)
         # both halves of the resistor, each 4kT/R into a virtual ground (the
         # source in series with rin1 adds its 4kT RSRC to the same current);
         # the differential output of a one-sided injection is the half-circuit
@@ -259,7 +267,7 @@ def noise_budget(resistors, ib, c=C_CENTRE):
         res_power += 2 * 4 * KT / resistors[name] * np.abs(z) ** 2
     op_power = []
     for k in range(1, 5):
-        t = solve(freq, resistors, c, inject=("e", k))
+        t = solve(freq, resistors, c, inject=("e", k), shunt=shunt)
         # a differential input source e is e/2 on each half, so the output is t e
         op_power.append(np.abs(t) ** 2 * opamp_density(freq, ib) ** 2)
 
@@ -407,26 +415,26 @@ def shape(resistors, gbw=None, second=None):
     return fc, 20 * math.log10(abs(gain[0])), peak, dev
 
 
-def worst_shape(resistors, gbw=None):
+def worst_shape(resistors, gbw=None, **network):
     """Deviation from a Butterworth with the same cutoff, 0.1 to 2 fc, 100 points a decade.
 
     Returns the deviation of largest magnitude with its sign, the frequency
     where it lies as a multiple of fc, and the passband gain in dB.
     """
     fine = np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)
-    gain = solve(fine, resistors, gbw=gbw)
-    dc = solve([100.0], resistors, gbw=gbw)[0]
+    gain = solve(fine, resistors, gbw=gbw, **network)
+    dc = solve([100.0], resistors, gbw=gbw, **network)[0]
     level = 20 * np.log10(np.abs(gain) / abs(dc))
     i = np.nonzero(level < -10 * math.log10(2))[0][0]
     fc = math.exp(np.interp(-10 * math.log10(2), level[i - 1:i + 1][::-1],
                             np.log(fine[i - 1:i + 1])[::-1]))
     ratio = np.logspace(-1, math.log10(2), 131)
-    dev = deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw), fc, dc=dc)
+    dev = deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw, **network), fc, dc=dc)
     k = int(np.argmax(np.abs(dev)))
     return dev[k], ratio[k], 20 * math.log10(abs(dc))
 
 
-def fit_corrections(start=None):
+def fit_corrections(start=None, **network):
     """Whole-unit corrections with the least worst deviation over GBW_CASES.
 
     Steepest descent: each step takes the best of every move of one branch by
@@ -445,7 +453,7 @@ def fit_corrections(start=None):
         built = rounded_resistors(unit, counts)
         worst = 0.0
         for case in GBW_CASES:
-            dev, _, gain = worst_shape(built, case)
+            dev, _, gain = worst_shape(built, case, **network)
             worst = max(worst, abs(dev), 10 * max(0.0, abs(gain) - 0.05))
         return worst
 
@@ -456,16 +464,16 @@ def fit_corrections(start=None):
 CASE_CORNERS = ("fast_hot", "typ", "fast_cold", "slow_cold")
 
 
-def shape_curve(resistors, gbw, ratio):
+def shape_curve(resistors, gbw, ratio, **network):
     """Deviation from a Butterworth at the model's own cutoff, at ratio times it."""
     fine = np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)
-    gain = solve(fine, resistors, gbw=gbw)
-    dc = solve([100.0], resistors, gbw=gbw)[0]
+    gain = solve(fine, resistors, gbw=gbw, **network)
+    dc = solve([100.0], resistors, gbw=gbw, **network)[0]
     level = 20 * np.log10(np.abs(gain) / abs(dc))
     i = np.nonzero(level < -10 * math.log10(2))[0][0]
     fc = math.exp(np.interp(-10 * math.log10(2), level[i - 1:i + 1][::-1],
                             np.log(fine[i - 1:i + 1])[::-1]))
-    return deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw), fc, dc=dc)
+    return deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw, **network), fc, dc=dc)
 
 
 def read_sweep(path, fc_hz):

@@ -77,7 +77,7 @@ Newton's method, so a stale one costs run time and leaves every figure as it is.
 
 ## Results
 
-Every figure below comes from run `RUNTAG`: `.ci/run` on a clean clone of RUNHASH in a fresh
+Every figure below comes from run `ci-b88a4c2`: `.ci/run` on a clean clone of b88a4c2 in a fresh
 virtual environment with an empty HOME, on 8 cores, 2026-12-25. The tables are written from that
 run's `values.csv` files by `doc/characteristics.py`. aaf, the op-amp, bias, bias4, trimcap, aafnet
 and aafnet4 configurations ended in SIGNOFF PASS, and aaf4 in SIGNOFF OPEN with only the own row
@@ -95,12 +95,138 @@ as mean and 3 sigma.
 The first table gives the rows of `signoff/aaf.toml` and of the configurations of its blocks.
 
 <!-- results: begin -->
+
+| Row | Limit | Figure | Where | Source and run |
+|---|---|---|---|---|
+| Cutoff after trim | 235 to 265 kHz | 239.9 to 256.2 kHz | fast_hot to typ | extracted, `ci-b88a4c2` |
+| Output offset, mean -/+ 3 sigma, 30 samples | -7.5 to 7.5 mV | -3.221 to 3.887 mV | fast_hot | extracted, `ci-b88a4c2` |
+| CMRR at 10 kHz, worst of 30 samples | at least 45 dB | 72.93 dB | slow_cold | extracted, `ci-b88a4c2` |
+| THD, 0.8 Vppd at 20 kHz | at most -60 dBc | -103.4 dBc | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, op-amp 1 loop | at least 55 deg | 73.51 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, op-amp 2 loop | at least 55 deg | 62.19 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 1 | at least 45 deg | 60.02 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 2 | at least 45 deg | 53.79 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 64.11 uV | typ | extracted, `ci-b88a4c2` |
+| Supply power | at most 360 uW | 266.9 uW | typ | extracted, `ci-b88a4c2` |
+| Two-tone rejection, 20 kHz less 1 MHz, at typ | at least 20 dB | 23.69 dB | typ | extracted, `ci-b88a4c2` |
+| Two-tone rejection, 20 kHz less 1 MHz | at least 20 dB | 23.59 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Start-up settling | at most 50 us | 0.9146 us | fast_cold | extracted, `ci-b88a4c2` |
+| Model cutoff against the extracted filter | -3 to 3 % | -1.149 to -0.72 % | fast_hot to slow_cold | model against extracted, `ci-b88a4c2` |
+| Stretch: Output offset within 4 mV | -4 to 4 mV | -3.221 to 3.887 mV | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: Attenuation at 2 MHz on the model | at least 34 dB | 35.71 dB | slow_cold | model, `ci-b88a4c2` |
+| Passband peaking (own row) | at most 0.3 dB | 0.0017 dB | fast_hot | extracted, `ci-b88a4c2` |
+| Passband gain at 1 kHz (own row) | -0.3 to 0.3 dB | -0.0501 to -0.0069 dB | slow_cold to fast_cold | extracted, `ci-b88a4c2` |
+| Model cutoff at the searched code (own row) | 235 to 265 kHz | 237.1 to 253.9 kHz | fast_hot to typ | model, `ci-b88a4c2` |
+| Phase margin, op-amp 2 loop, sampling capacitor open (own row) | at least 55 deg | 72.37 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 2, sampling capacitor open (own row) | at least 45 deg | 60.05 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Downward gain margin, CM loop 1 (own row) | at least 20 dB | 35.35 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Downward gain margin, CM loop 2 (own row) | at least 20 dB | 38.39 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 1 loop (own row) | at least 10 dB | 11.29 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 2 loop (own row) | at least 10 dB | 10.94 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 1 (own row) | at least 10 dB | 23.22 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 2 (own row) | at least 10 dB | 18.69 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Loops that cross 0 dB more than once (own row) | at most 0 | 0 | all corners | extracted, `ci-b88a4c2` |
+| Op-amp bench loops that cross 0 dB more than once (own row) | at most 0 | 0 | all corners | extracted, `ci-b88a4c2` |
+| Q fitted from 1 kHz to 1 MHz (own row) | 0.693 to 0.7212 | 0.7004 to 0.7123 | slow_cold to fast_hot | extracted, `ci-b88a4c2` |
+| Cutoff with the trim pins open (own row) | 235 to 265 kHz | 241.2 kHz | typ | extracted, `ci-b88a4c2` |
+| Peaking with the trim pins open (own row) | at most 0.3 dB | 0 dB | all corners | extracted, `ci-b88a4c2` |
+| Supply current added by open trim pins (own row) | at most 1 uA | 0.0021 uA | fast_hot | extracted, `ci-b88a4c2` |
+| Trim pin pull against a driven pin (own row) | at most 50 nA | 38.48 nA | slow_cold | extracted, `ci-b88a4c2` |
+| Start-up settling, fast devices at 1.08 V (own row) | at most 50 us | 0.9148 us | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: Op-amp input offset sigma, 30 samples (own row) | at most 0.38 mV | 0.3229 mV | typ | extracted, `ci-b88a4c2` |
+| Stretch: Op-amp input offset sigma, ideal resistors, 30 samples (own row) | at most 0.38 mV | 0.3094 mV | typ | extracted, `ci-b88a4c2` |
+| Stretch: Op-amp input noise at 100 kHz (own row) | at most 20 nV/rtHz | 18.03 nV/rtHz | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: Op-amp loop crossover in integrator 1 (own row) | at least 10 MHz | 10.12 MHz | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: Op-amp phase margin in integrator 1 (own row) | at least 62 deg | 74.45 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Stretch: Loop gain of integrator 2 at 20 kHz (own row) | at least 35 dB | 35.45 dB | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: Bias block and both op-amps (own row) | at most 225 uA | 233.1 uA (missed) | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: 4 Cu trim switch at 1.08 and 1.32 V (own row) | at most 2100 ohm | 1356 ohm | slow_cold | extracted, `ci-b88a4c2` |
+| Stretch: Output noise of the resistors (own row) | at most 52 uV | 52.98 uV (missed) | typ | extracted, `ci-b88a4c2` |
+| Stretch: Output noise of op-amp 1 (own row) | at most 38 uV | 29.15 uV | typ | extracted, `ci-b88a4c2` |
+| Stretch: Output noise of op-amp 2 (own row) | at most 38 uV | 21.28 uV | typ | extracted, `ci-b88a4c2` |
+| Op-amp phase margin in integrator 1 (`opamp.toml`) | at least 55 deg | 75.49 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Op-amp gain margin in integrator 1 (`opamp.toml`, own row) | at least 10 dB | 11.51 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Loops that cross 0 dB more than once (`opamp.toml`, own row) | at most 0 | 0 | all corners | extracted, `ci-b88a4c2` |
+| N+ to substrate tie, farthest point (`opamp.toml`, own row) | at most 20 um | 10.95 um | drawn cell | layout, `ci-b88a4c2` |
+| Gaps under the wide-metal spacing rules (`opamp.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+| Bias output current error (`bias.toml`, own row) | at most 5 % | 0.9507 % | fast_hot | extracted, `ci-b88a4c2` |
+| N+ to substrate tie, farthest point (`bias.toml`, own row) | at most 20 um | 3.075 um | drawn cell | layout, `ci-b88a4c2` |
+| Gaps under the wide-metal spacing rules (`bias.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+| Trim step error against the mean step (`trimcap.toml`, own row) | at most 10 % | 1.821 % | slow_cold | extracted, `ci-b88a4c2` |
+| N+ to substrate tie, farthest point (`trimcap.toml`, own row) | at most 20 um | 5 um | drawn cell | layout, `ci-b88a4c2` |
+| Gaps under the wide-metal spacing rules (`trimcap.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+| R2 over the feedback resistor, ratio error (`aafnet.toml`, own row) | at most 0.5 % | 0.0002224 % | fast_hot | extracted, `ci-b88a4c2` |
+| Damping over the feedback resistor, ratio error (`aafnet.toml`, own row) | at most 0.5 % | 0.001639 % | slow_cold | extracted, `ci-b88a4c2` |
+| N+ to substrate tie, farthest point (`aafnet.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+| Gaps under the wide-metal spacing rules (`aafnet.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+
 <!-- results: end -->
 
 The second table gives the rows of `signoff/aaf4.toml` and of the configurations of its own blocks,
 bias4 and aafnet4. The op-amp and trim capacitor are those of aaf.
 
 <!-- aaf4 results: begin -->
+
+| Row | Limit | Figure | Where | Source and run |
+|---|---|---|---|---|
+| Cutoff after trim | 235 to 265 kHz | 250.1 to 253.2 kHz | fast_hot to fast_cold | extracted, `ci-b88a4c2` |
+| Output offset, mean -/+ 3 sigma, 30 samples | -7.5 to 7.5 mV | -3.68 to 3.473 mV | fast_hot | extracted, `ci-b88a4c2` |
+| CMRR at 10 kHz, worst of 30 samples | at least 45 dB | 72.47 dB | slow_cold | extracted, `ci-b88a4c2` |
+| THD, 0.8 Vppd at 20 kHz | at most -60 dBc | -84.62 dBc | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, op-amp 1 loop | at least 55 deg | 70.29 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, op-amp 2 loop | at least 55 deg | 68.86 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 1 | at least 45 deg | 57.91 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 2 | at least 45 deg | 57.53 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, op-amp 3 loop | at least 55 deg | 69.38 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, op-amp 4 loop | at least 55 deg | 58.59 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 3 | at least 45 deg | 57.68 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 4 | at least 45 deg | 51.31 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uV | 80.23 uV | typ | extracted, `ci-b88a4c2` |
+| Supply power | at most 360 uW | 347.5 uW | typ | extracted, `ci-b88a4c2` |
+| Two-tone rejection, 20 kHz less 1 MHz, at typ | at least 20 dB | 47.83 dB | typ | extracted, `ci-b88a4c2` |
+| Two-tone rejection, 20 kHz less 1 MHz | at least 20 dB | 47.35 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Start-up settling | at most 50 us | 1.013 us | fast_cold | extracted, `ci-b88a4c2` |
+| Model cutoff against the extracted filter | -3 to 3 % | -1.539 to -0.933 % | fast_hot to slow_cold | model against extracted, `ci-b88a4c2` |
+| Stretch: Output offset within 4 mV | -4 to 4 mV | -3.68 to 3.473 mV | fast_hot | extracted, `ci-b88a4c2` |
+| Stretch: Attenuation at 2 MHz on the model | at least 34 dB | 71.94 dB | slow_cold | model, `ci-b88a4c2` |
+| Passband peaking (own row) | at most 0.3 dB | 0.1553 dB | fast_hot | extracted, `ci-b88a4c2` |
+| Passband gain at 1 kHz (own row) | -0.3 to 0.3 dB | 0.0251 to 0.1044 dB | slow_cold to fast_cold | extracted, `ci-b88a4c2` |
+| Response less fourth-order Butterworth, worst from 0.1 to 2 fc (own row) | -0.3 to 0.3 dB | -0.4014 to 0.4099 dB (missed) | fast_hot to slow_cold | extracted, `ci-b88a4c2` |
+| Attenuation at 2 MHz (own row) | at least 65 dB | 70.48 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Model cutoff at the searched code (own row) | 235 to 265 kHz | 246.2 to 250.5 kHz | fast_hot to fast_cold | model, `ci-b88a4c2` |
+| Phase margin, op-amp 4 loop, sampling capacitor open (own row) | at least 55 deg | 68.02 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Phase margin, CM loop 4, sampling capacitor open (own row) | at least 45 deg | 57.42 deg | slow_cold | extracted, `ci-b88a4c2` |
+| Downward gain margin, CM loop 1 (own row) | at least 20 dB | 34.26 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Downward gain margin, CM loop 2 (own row) | at least 20 dB | 43.7 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Downward gain margin, CM loop 3 (own row) | at least 20 dB | 73.3 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Downward gain margin, CM loop 4 (own row) | at least 20 dB | 36.97 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 1 loop (own row) | at least 10 dB | 15.98 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 2 loop (own row) | at least 10 dB | 15.93 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 3 loop (own row) | at least 10 dB | 15.89 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 4 loop (own row) | at least 10 dB | 19.24 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, op-amp 4 loop, sampling capacitor open (own row) | at least 10 dB | 15.73 dB | fast_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 1 (own row) | at least 10 dB | 21.82 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 2 (own row) | at least 10 dB | 21.89 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 3 (own row) | at least 10 dB | 22.13 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 4 (own row) | at least 10 dB | 16.69 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Gain margin, CM loop 4, sampling capacitor open (own row) | at least 10 dB | 21.45 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Loops that cross 0 dB more than once (own row) | at most 0 | 0 | all corners | extracted, `ci-b88a4c2` |
+| Loops that cross 0 dB more than once, sampling capacitor open (own row) | at most 0 | 0 | all corners | extracted, `ci-b88a4c2` |
+| Cutoff with the trim pins open (own row) | 235 to 265 kHz | 250.3 kHz | typ | extracted, `ci-b88a4c2` |
+| Peaking with the trim pins open (own row) | at most 0.3 dB | 0.0899 dB | slow_cold | extracted, `ci-b88a4c2` |
+| Supply current added by open trim pins (own row) | at most 1 uA | 0.0098 uA | fast_hot | extracted, `ci-b88a4c2` |
+| Trim pin pull against a driven pin (own row) | at most 50 nA | 38.49 nA | slow_cold | extracted, `ci-b88a4c2` |
+| Op-amp output headroom to either rail, 0.8 Vppd at each state's peaking frequency (own row) | at least 150 mV | 246.5 mV | slow_cold | extracted, `ci-b88a4c2` |
+| Stretch: THD, 0.8 Vppd at 20 kHz, against aaf's figure (own row) | at most -90 dBc | -84.62 dBc (missed) | slow_cold | extracted, `ci-b88a4c2` |
+| Stretch: Output noise of the resistors (own row) | at most 75 uV | 66.72 uV | typ | extracted, `ci-b88a4c2` |
+| Stretch: Output noise of the four op-amps (own row) | at most 60 uV | 44.55 uV | typ | extracted, `ci-b88a4c2` |
+| Bias output current error (`bias4.toml`, own row) | at most 5 % | 1.188 % | fast_hot | extracted, `ci-b88a4c2` |
+| N+ to substrate tie, farthest point (`bias4.toml`, own row) | at most 20 um | 3.075 um | drawn cell | layout, `ci-b88a4c2` |
+| Gaps under the wide-metal spacing rules (`bias4.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+| Resistor ratios against their unit counts, worst (`aafnet4.toml`, own row) | at most 0.5 % | 0.0004878 % | typ | extracted, `ci-b88a4c2` |
+| N+ to substrate tie, farthest point (`aafnet4.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+| Gaps under the wide-metal spacing rules (`aafnet4.toml`, own row) | at most 0 | 0 | drawn cell | layout, `ci-b88a4c2` |
+
 <!-- aaf4 results: end -->
 
 The trim search chose the same code at each corner in every trimmed testbench of a filter, as given
