@@ -29,37 +29,8 @@ xop4    s4n s4p outp_amp outn_amp vcm cm4_sense cm4 ib4 vdd vss opamp
 xc4p    s4p outp trim0 trim1 trim2 vdd vss                   trimcap
 xc4n    s4n outn trim0 trim1 trim2 vdd vss                   trimcap
 
-* estimated wire loads between blocks
-* The leaf blocks are drawn and extracted, the wires between them are not, so
-* these loads stay estimates, as in aaf. Summing nodes are kept short beside
-* their op-amp. Each output runs to its capacitor banks and to the network,
-* whose resistor strings stand beside the op-amps in order; op-amp 4's also
-* to the pins.
-xw1     s1p  vss  cparasitic c=10f
-xw2     s1n  vss  cparasitic c=10f
-xw3     s2p  vss  cparasitic c=10f
-xw4     s2n  vss  cparasitic c=10f
-xw5     s3p  vss  cparasitic c=10f
-xw6     s3n  vss  cparasitic c=10f
-xw7     s4p  vss  cparasitic c=10f
-xw8     s4n  vss  cparasitic c=10f
-xw9     v1p  vss  cparasitic c=40f
-xw10    v1n  vss  cparasitic c=40f
-xw11    v2p  vss  cparasitic c=40f
-xw12    v2n  vss  cparasitic c=40f
-xw13    v3p  vss  cparasitic c=40f
-xw14    v3n  vss  cparasitic c=40f
-xw15    outp vss  cparasitic c=60f
-xw16    outn vss  cparasitic c=60f
-xw17    vcm  vss  cparasitic c=60f
-xw18    cm1  vss  cparasitic c=5f
-xw19    cm2  vss  cparasitic c=5f
-xw20    cm3  vss  cparasitic c=5f
-xw21    cm4  vss  cparasitic c=5f
-xw22    ib1  vss  cparasitic c=20f
-xw23    ib2  vss  cparasitic c=20f
-xw24    ib3  vss  cparasitic c=20f
-xw25    ib4  vss  cparasitic c=20f
+* The estimated wire loads between the blocks are no part of the wiring:
+* benches/aaf4_loads.inc hangs them on these nets in every filter deck.
 
 * ------------------------------------------------------------------------------
 * Probes

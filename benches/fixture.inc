@@ -44,6 +44,15 @@ xdut    inp inn outp outn ibias trim0 trim1 trim2 vdd 0    aaf4
 .include aaf4_nodesets.inc
 .endif
 
+* Estimated wire loads between the blocks, on the nets of the filter placed
+* as xdut (plain or probed); the top schematics are wiring only.
+.if (order == 2)
+.include aaf_loads.inc
+.endif
+.if (order == 4)
+.include aaf4_loads.inc
+.endif
+
 * source resistance and sampling load
 rsrcp   srcp   inp    {rsrc}
 rsrcn   srcn   inn    {rsrc}

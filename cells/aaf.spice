@@ -22,23 +22,7 @@ xop2    s2n s2p outp outn vcm cm2 cm2 ib2 vdd vss            opamp
 xc2p    s2p outp trim0 trim1 trim2 vdd vss                   trimcap
 xc2n    s2n outn trim0 trim1 trim2 vdd vss                   trimcap
 
-* estimated wire loads between blocks
-* The four leaf blocks are drawn and extracted, the wires between them are
-* not, so these loads stay estimates. Summing nodes are kept short beside
-* their op-amp, and outputs run to the capacitor banks and, for integrator 2,
-* to the pins.
-xw1     s1p  vss  cparasitic c=10f
-xw2     s1n  vss  cparasitic c=10f
-xw3     s2p  vss  cparasitic c=10f
-xw4     s2n  vss  cparasitic c=10f
-xw5     v1p  vss  cparasitic c=40f
-xw6     v1n  vss  cparasitic c=40f
-xw7     outp vss  cparasitic c=60f
-xw8     outn vss  cparasitic c=60f
-xw9     vcm  vss  cparasitic c=30f
-xw10    cm1  vss  cparasitic c=5f
-xw11    cm2  vss  cparasitic c=5f
-xw12    ib1  vss  cparasitic c=20f
-xw13    ib2  vss  cparasitic c=20f
+* The estimated wire loads between the blocks are no part of the wiring:
+* benches/aaf_loads.inc hangs them on these nets in every filter deck.
 
 .ends aaf

@@ -1009,7 +1009,9 @@ The four leaf blocks are drawn by one short gdstk script each (``layout/opamp.py
 coordinates on the kit's PCells (``layout/devices.py``). The drawing steps that they share (boxes,
 wires, vias, ties, labels, rows with dummies) are in ``layout/draw.py``. Every port is labelled on
 metal in each block's top cell. The blocks and their sizes are listed below. The filter's top level
-(the wires between the blocks) is not drawn, and the benches keep estimated loads for it.
+(the wires between the blocks) is not drawn, and the benches keep estimated loads for it: the tops
+``cells/aaf.spice`` and ``cells/aaf4.spice`` are wiring only, and ``benches/aaf_loads.inc`` and
+``benches/aaf4_loads.inc`` hang the loads on their nets in every filter deck.
 
 .. list-table::
    :header-rows: 1

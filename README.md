@@ -287,10 +287,10 @@ the packages that come from Debian and PyPI and checks that the other tools are 
 
 | Folder | Content |
 |---|---|
-| `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `bias4`, `trimcap`, `aafnet` and the tops `aaf` and `aaf4`; `aafnet4.spice` is written by `sizing/ladder.py` |
+| `cells/` | hand-written SPICE subcircuits: `opamp`, `bias`, `bias4`, `trimcap`, `aafnet` and the tops `aaf` and `aaf4` (wiring only); `aafnet4.spice` is written by `sizing/ladder.py` |
 | `model/` | `aaf.va` and `aaf4.va`, the Verilog-A models of the filters for OpenVAF |
 | `layout/` | `devices.py` (the kit's PCells, one block at a time), `draw.py` (the shared drawing steps), `opamp.py`, `bias.py` (and `bias4.py`, its second size), `trimcap.py`, `aafnet.py` (placement and wiring by hand-written coordinates), `aafnet4.py` (rows of units from the generated netlist), `ground_couplings.py` (the aafnet4 extraction with its sub-femtofarad couplings grounded), `rules.py` (LU.b and wide-metal spacing figures), `png.py` |
-| `benches/` | the ngspice decks and command benches that signoff runs: one testbench per row, the block benches, the shared fixture (with `aaf.inc` or `aaf4.inc`, which each configuration includes, setting the filter's order), trim search and guard, the probed tops written by `probe_top.py`, the model bench with its decks, and the decks of the design aids with their configurations `aids.toml` and `usage.toml` |
+| `benches/` | the ngspice decks and command benches that signoff runs: one testbench per row, the block benches, the shared fixture (with `aaf.inc` or `aaf4.inc`, which each configuration includes, setting the filter's order, and the estimated wire loads between the blocks in `aaf_loads.inc` and `aaf4_loads.inc`, on the nets of the tops, which are wiring only), trim search and guard, the probed tops written by `probe_top.py`, the model bench with its decks, and the decks of the design aids with their configurations `aids.toml` and `usage.toml` |
 | `records/` | the drivers of the long records (survey, crossings, THD sweep, trim table, model records, usage notes) |
 | `aafmeas/` | measurement code: cutoff by interpolation and the second-order fit, THD and tone gains by FFT over whole periods, loop margins, noise shares, offset statistics, common-mode range |
 | `sizing/` | `gmid.py` and the gm/ID tables it generates from ngspice sweeps; `ladder.py`, the aaf4 network from the LC ladder |
