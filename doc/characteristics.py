@@ -282,20 +282,20 @@ def parameters(run, build):
     return lines
 
 
-def replace(text, key, lines):
-    begin, end = f".. {MARKERS[key]}: begin", f".. {MARKERS[key]}: end"
+def between(text, path, begin, end, lines):
+    """Put lines between the marker lines begin and end of a file's text (a list of lines)."""
     if begin not in text or end not in text:
-        raise TableError(f"{DATASHEET}: the marker comments '{begin}' and '{end}' are missing")
+        raise TableError(f"{path}: the marker comments '{begin}' and '{end}' are missing")
     start, stop = text.index(begin), text.index(end)
     text[start + 1:stop] = [""] + lines + [""]
+
+
+def replace(text, key, lines):
+    between(text, DATASHEET, f".. {MARKERS[key]}: begin", f".. {MARKERS[key]}: end", lines)
 
 
 def replace_readme(text, key, lines):
-    begin, end = f"<!-- {README_MARKERS[key]}: begin -->", f"<!-- {README_MARKERS[key]}: end -->"
-    if begin not in text or end not in text:
-        raise TableError(f"{README}: the marker comments '{begin}' and '{end}' are missing")
-    start, stop = text.index(begin), text.index(end)
-    text[start + 1:stop] = [""] + lines + [""]
+    between(text, README, f"<!-- {README_MARKERS[key]}: begin -->", f"<!-- {README_MARKERS[key]}: end -->", lines)
 
 
 def main():

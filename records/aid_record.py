@@ -11,20 +11,9 @@ copied under LABEL. A folder without its table fails, as does a row whose
 status is neither met nor missed (a run that left its figure out).
 """
 
-import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def tree():
-    """The commit of the working tree, with -dirty where it has changes."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError("git describe failed: " + result.stderr.strip())
-    return result.stdout.strip()
+from survey import ROOT, tree_name
 
 
 def main(argv):
@@ -33,7 +22,7 @@ def main(argv):
         return 2
     out, title, target, *runs = argv
     lines = [f"# {title}", "",
-             f"Written by `make {target}` on tree `{tree()}`. Each table is signoff's spec table of "
+             f"Written by `make {target}` on tree `{tree_name()}`. Each table is signoff's spec table of "
              "one `signoff sim` run on the extracted blocks; Least and Greatest span the corners "
              "and, for a row with samples, the mismatch samples.", ""]
     failed = False

@@ -421,17 +421,10 @@ def worst_shape(resistors, gbw=None, **network):
     Returns the deviation of largest magnitude with its sign, the frequency
     where it lies as a multiple of fc, and the passband gain in dB.
     """
-    fine = np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)
-    gain = solve(fine, resistors, gbw=gbw, **network)
-    dc = solve([100.0], resistors, gbw=gbw, **network)[0]
-    level = 20 * np.log10(np.abs(gain) / abs(dc))
-    i = np.nonzero(level < -10 * math.log10(2))[0][0]
-    fc = math.exp(np.interp(-10 * math.log10(2), level[i - 1:i + 1][::-1],
-                            np.log(fine[i - 1:i + 1])[::-1]))
     ratio = np.logspace(-1, math.log10(2), 131)
-    dev = deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw, **network), fc, dc=dc)
+    dev = shape_curve(resistors, gbw, ratio, **network)
     k = int(np.argmax(np.abs(dev)))
-    return dev[k], ratio[k], 20 * math.log10(abs(dc))
+    return dev[k], ratio[k], 20 * math.log10(abs(solve([100.0], resistors, gbw=gbw, **network)[0]))
 
 
 def fit_corrections(start=None, **network):
