@@ -159,7 +159,7 @@ crossings: gds model
 # aaf4's response and loops at its two crossings of benches/aids4.toml
 crossings4: gds model extract-aafnet4
 	$(PYTHON) records/crossings.py --signoff $(SIGNOFF) --config benches/aids4.toml --rows signoff/aaf4.toml \
-	  --out build/crossings4 --jobs 4 cutoff stability
+	  --out build/crossings4 --target crossings4 --jobs 4 cutoff stability
 
 # supply rejection of both filters, nominal and three mismatch samples, at typ
 psrr: gds model extract-aafnet4

@@ -22,12 +22,13 @@ vinn    srcn   0      dc {vicm} sin({vicm} -0.2 200k)
 .include trim.inc
 
 * Peaking frequencies of V1, V2 and V3 of aaf4 as multiples of the cutoff,
-* as sizing/ladder.py prints them; aaf's V1 peaks at 0.71 fc. Each transient
-* makes a new plot, so the running figures are kept in variables.
+* as sizing/ladder.py prints them. aaf's V1 is its output's derivative times
+* R2 C, s H(s) of a second-order Butterworth, which peaks at the cutoff. Each
+* transient makes a new plot, so the running figures are kept in variables.
 if order eq 4
   set peakings = ( 1.19 0.82 0.60 )
 else
-  set peakings = ( 0.71 )
+  set peakings = ( 1.00 )
 end
 let centre = @vinp[dc]
 let supply = @vsup[dc]
@@ -76,7 +77,7 @@ foreach ratio $peakings
   let least = ($supply - top) + (bottom - ($supply - top)) * (bottom lt ($supply - top))
   let room = room + (least - room) * (least lt room)
   set headroom = "$&room"
-  * peak swing of each side about its common mode, the larger half's
+  * peak swing about the common mode: half the span of both sides together
   let s = $swing1
   let s = s + ((hi1 - lo1) / 2 - s) * ((hi1 - lo1) / 2 gt s)
   set swing1 = "$&s"

@@ -173,6 +173,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="runs at once, each in its own folder")
     parser.add_argument("--rows", default=ROWS_FROM, help="configuration whose rows mark the misses")
     parser.add_argument("--out", default=str(BUILD), help="folder for the runs and crossings.md")
+    parser.add_argument("--target", default="crossings", help="the make target named in the record")
     parser.add_argument("benches", nargs="*", default=BENCHES)
     arguments = parser.parse_args(argv)
     build = Path(arguments.out)
@@ -206,7 +207,7 @@ def main(argv=None):
         "# Block benches at the crossings", "",
         "Written by `make %s`, which ran `%s sim %s BENCH --corner CROSSING` for %s at "
         "every crossing below, %d runs at a time, on tree %s, in %.0f s." % (
-            "crossings" if arguments.config == CONFIG else "crossings4", arguments.signoff, arguments.config, ", ".join(arguments.benches), arguments.jobs,
+            arguments.target, arguments.signoff, arguments.config, ", ".join(arguments.benches), arguments.jobs,
             tree_text(tree),
             time.monotonic() - start),
         "",
