@@ -226,8 +226,9 @@ def build():
         pairs.setdefault(key, []).append(net)
     for key, nets in pairs.items():
         xs = [x for net in nets for channel in spread[net] for _, x in channel[("net", net)]]
+        on_left = sum(xs) / len(xs) < middle
         for net in sorted(nets, key=lambda name: name[-1] != "p"):
-            if sum(xs) / len(xs) < middle:
+            if on_left:
                 left = snap(left - COLUMN_PITCH)
                 columns[net] = left
             else:

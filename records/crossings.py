@@ -177,7 +177,6 @@ def main(argv=None):
     parser.add_argument("benches", nargs="*", default=BENCHES)
     arguments = parser.parse_args(argv)
     build = Path(arguments.out)
-    rows_from = arguments.rows
     start = time.monotonic()
     tree = tree_name()
 
@@ -185,7 +184,7 @@ def main(argv=None):
     if not corners:
         raise ValueError(f"no own corner in {arguments.config}")
     crossings = [corner["name"] for corner in corners]
-    specification = read_config(rows_from).get("spec", [])
+    specification = read_config(arguments.rows).get("spec", [])
     rows = limits(specification)
     known = labels(specification)
 
@@ -220,7 +219,7 @@ def main(argv=None):
         "(miss), whatever corners the row names, and a run that failed or left a figure out "
         "shows FAILED. A row with its own supply or load (at) makes signoff run the bench "
         "again with that setting, and those figures are listed under the bench with the "
-        "setting." % rows_from, "",
+        "setting." % arguments.rows, "",
         body,
     ])
     if notes:

@@ -95,7 +95,7 @@ ROW_LINE = re.compile(r"^row (\w+), (\w[\w ]*?)(?: \(stretch\))?:", re.M)
 
 
 def rows_missed(result):
-    """Rows of a sim that exited 1 only because they missed, each with its figure.
+    """Names of the rows that missed, where a sim exited 1 only because rows missed.
 
     Empty when the sim exited 0, or when any row has no figure or the sim failed
     for another reason, so that such a run stays a failure.

@@ -436,11 +436,10 @@ def fit_corrections(start=None, **network):
     counts against it.
     """
     exact = prototype_resistors()
-    unit, plain = units(exact, correction=None)
     correction = dict(start or CORRECTION)
 
     def cost(corr):
-        counts = {name: plain[name] + corr.get(name, 0) for name in plain}
+        unit, counts = units(exact, correction=corr)
         if min(counts.values()) < 1:
             return math.inf
         built = rounded_resistors(unit, counts)
@@ -459,13 +458,10 @@ CASE_CORNERS = ("fast_hot", "typ", "fast_cold", "slow_cold")
 
 def shape_curve(resistors, gbw, ratio, **network):
     """Deviation from a Butterworth at the model's own cutoff, at ratio times it."""
-    fine = np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)
-    gain = solve(fine, resistors, gbw=gbw, **network)
-    dc = solve([100.0], resistors, gbw=gbw, **network)[0]
-    level = 20 * np.log10(np.abs(gain) / abs(dc))
-    i = np.nonzero(level < -10 * math.log10(2))[0][0]
-    fc = math.exp(np.interp(-10 * math.log10(2), level[i - 1:i + 1][::-1],
-                            np.log(fine[i - 1:i + 1])[::-1]))
+    freq = np.concatenate([[100.0], np.logspace(math.log10(0.5 * F0), math.log10(2 * F0), 601)])
+    gain = solve(freq, resistors, gbw=gbw, **network)
+    dc = gain[0]
+    fc = cutoff(freq, gain)
     return deviation_db(ratio * fc, solve(ratio * fc, resistors, gbw=gbw, **network), fc, dc=dc)
 
 
@@ -491,11 +487,10 @@ def refine_corrections(measured, start=None):
     The search is that of fit_corrections.
     """
     exact = prototype_resistors()
-    unit, plain = units(exact, correction=None)
     start = dict(CORRECTION if start is None else start)
 
     def network(corr):
-        counts = {name: plain[name] + corr.get(name, 0) for name in plain}
+        unit, counts = units(exact, correction=corr)
         return counts, rounded_resistors(unit, counts)
 
     _, base = network(start)
