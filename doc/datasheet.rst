@@ -1232,7 +1232,8 @@ corner), and the response between the cutoff and twice it moves with it by about
 row butterworth_shape holds the response from 0.1 to 2 times the cutoff within 0.3 dB of a
 fourth-order Butterworth with the measured cutoff, at every corner. The whole-unit corrections,
 refined on the measured sweeps, leave -0.40 dB at 1.54 fc at fast_hot and +0.41 dB at 2 fc at
-slow_cold, equal and opposite, with typ and fast_cold within 0.17 dB (run ``ci-b88a4c2``). Neither a
+slow_cold, equal and opposite, with typ and fast_cold within 0.17 dB (extracted blocks, run
+``ci-b88a4c2``). Neither a
 resistor in series with each integrating capacitor nor equal noise gains at the summing nodes
 narrows that spread within the noise and power rows (design failure notes, 2.7), so the row stands
 unmet in ``signoff/pending`` with its three attempts. The figure below shows the response at every
@@ -1673,14 +1674,14 @@ bounds for a row with a lower and an upper limit.
 The noise budget of the plan gives the resistors 75 uVrms and the four op-amps 60 uVrms in power.
 ``sizing/ladder.py`` estimates 64.9 and 47.8 uVrms on ideal integrators with the op-amp's measured
 input noise scaled to 3.33 uA, and the noise bench reads 66.7 and 44.7 uVrms, 80.3 uVrms in all
-(typ, run ``ci-b88a4c2``). The lower state swings of 13.5 cost the resistors' share 6 uVrms against
+(typ, extracted blocks, run ``ci-b88a4c2``). The lower state swings of 13.5 cost the resistors' share 6 uVrms against
 the network that ran V2 and V3 above the output. For 1 Vppd at the input each op-amp output delivers
 at most 9.9 uA peak, against the 23 uA of each side of its second stage at 3.33 uA.
 
 Power is 347.5 uW at typ against the 360 uW row, which the specification states at typ. The power
 bench at every corner (design aid, ``signoff sim signoff/aaf4.toml power --corner
 typ,slow_cold,fast_hot,fast_cold`` and the same for ``signoff/aaf.toml``, run ``power-b88a4c2`` on
-tree b88a4c2) gives the figures below. The fast corners draw more because the supply is
+tree b88a4c2, extracted blocks) gives the figures below. The fast corners draw more because the supply is
 1.32 V and the op-amps' current mirrors gain at fast process; the row holds at typ only.
 
 .. power by corner: begin
@@ -1740,12 +1741,12 @@ specification's 0.8 Vppd drive applied at each inner state's peaking frequency i
      - 246.5
      - at least 150 mV
 
-Each figure is the largest over the three drives, at slow_cold in run ``ci-b88a4c2``.
+Each figure is the largest over the three drives, at slow_cold, extracted blocks, run ``ci-b88a4c2``.
 
 .. state swings: end
 
-aaf4's THD at the specification's condition (slow_cold, 0.8 Vppd at 20 kHz) reads -84.6 dBc (run
-``ci-b88a4c2``), up from -76.0 dBc with V2 and V3 above the output (run ``ci-bf3aae0``), against
+aaf4's THD at the specification's condition (slow_cold, 0.8 Vppd at 20 kHz) reads -84.6 dBc (extracted
+blocks, run ``ci-b88a4c2``), up from -76.0 dBc with V2 and V3 above the output (run ``ci-bf3aae0``), against
 aaf's -103.4 dBc; the stretch row thd_90
 (at most -90 dBc) is not met and is listed in ``signoff/pending``.
 
@@ -1800,14 +1801,14 @@ strings and the trimmed capacitance, for OpenVAF. Each string is a tee with two 
 capacitance in the middle, the capacitance per kohm that the resistor deck of aafnet4 measures from
 the phase of rf12 (42 units), given per kohm because every string is made of the same unit. The model bench fits the op-amps at aaf4's bias, the trim capacitor and the network at
 each corner, exactly as for ``aaf``. Its cutoff lies -1.54 to -0.93 % from the extracted filter's,
-and its attenuation at 2 MHz is at least 71.9 dB (run ``ci-b88a4c2``).
+and its attenuation at 2 MHz is at least 71.9 dB (model against extracted blocks, run ``ci-b88a4c2``).
 
 13.8 Supply rejection and start-up under mismatch, both filters
 ---------------------------------------------------------------
 
 The specification sets no supply-rejection limit. ``make psrr`` puts 20 mV on vdd at 10 kHz and
 1 MHz at typ, with the nominal filter and three fixed-seed mismatch samples, and gives each output
-in dB under the 20 mV (``doc/psrr.md``, tree b88a4c2):
+in dB under the 20 mV (extracted blocks, ``doc/psrr.md``, run ``psrr-b88a4c2``):
 
 .. list-table::
    :header-rows: 1
@@ -1846,7 +1847,8 @@ loops' crossover (3 to 5 MHz): an ADC that samples differentially rejects it, bu
 1 MHz ripple moves the common mode of the sampled pair by a quarter of the ripple.
 
 ``make startup-mismatch`` ramps the supply of both filters from 0 V at slow_cold with every node at
-0 V, nominal and with ten fixed-seed mismatch samples (``doc/startup_mismatch.md``, tree b88a4c2).
+0 V, nominal and with ten fixed-seed mismatch samples (extracted blocks,
+``doc/startup_mismatch.md``, run ``startup-mismatch-b88a4c2``).
 The nominal filters settle within 5 mV in 0.75 us (aaf) and 0.82 us (aaf4). Nine samples of aaf
 settle within 0.71 to 1.14 us and eight of aaf4 within 0.82 to 2.47 us. Sample 10 of aaf and
 samples 4 and 5 of aaf4 end their runs 6.3, 5.4 and 5.2 mV off, which the bench reads as not
