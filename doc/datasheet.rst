@@ -991,11 +991,11 @@ temperature against the transistors at the searched code. The residual at the ch
 +2.43 % (typ, -40 C) to -5.15 % (fast_hot and fast_cold, 85 C), and the model lies 0.69 to 1.11 %
 below the transistors. The trim range, (14 + 7) / 14 = 1.5, only just spans the 1.49 between the
 bcs and wcs corners at code 0, so it cannot leave a spare code at both ends (design failure notes,
-1.23). With three bits the cutoff moves 3 to 3.5 % from one code to the next (1 / (14 + code), and
-a little less where the open units' switch and plate parasitics add to the fixed capacitance), so
-a trimmed filter lands within about +-1.5 to 1.8 % of 250 kHz, and a passive corner outside the
-range by x % lands x % further off. aaf4's network is scaled so that both of its passive corners lie
-about 0.4 % inside the range (section 13.1).
+1.23). With three bits the cutoff moves 6.6 % (code 0 to 1) down to 4.7 % (code 6 to 7) from one
+code to the next at typ and 27 C (trim table record), so a trimmed filter lands within about
++-2.4 to +-3.3 % of 250 kHz at 27 C, and a passive corner outside the range by x % lands x %
+further off. aaf4's network is scaled so that both of its passive corners lie about 0.4 % inside
+the range (section 13.1).
 
 .. figure:: figures/trim_table.png
 
