@@ -993,9 +993,9 @@ below the transistors. The trim range, (14 + 7) / 14 = 1.5, only just spans the 
 bcs and wcs corners at code 0, so it cannot leave a spare code at both ends (design failure notes,
 1.23). With three bits the cutoff moves 6.6 % (code 0 to 1) down to 4.7 % (code 6 to 7) from one
 code to the next at typ and 27 C (trim table record), so a trimmed filter lands within about
-+-2.4 to +-3.3 % of 250 kHz at 27 C, and a passive corner outside the range by x % lands x %
-further off. aaf4's network is scaled so that both of its passive corners lie about 0.4 % inside
-the range (section 13.1).
++-2.4 to +-3.3 % of 250 kHz at 27 C, and a passive corner outside the range by x % lands x % off
+250 kHz at its end code (aaf's wcs corners, 3.2 % on the transistors at 27 C). aaf4's network is
+scaled so that both of its passive corners lie about 0.4 % inside the range (section 13.1).
 
 .. figure:: figures/trim_table.png
 

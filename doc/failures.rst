@@ -434,10 +434,10 @@ fast_hot and slow_cold). Every resistor is now 1.1 % higher (``SCALE`` 0.91 in
 ``sizing/ladder.py``), and the search reads 251.2 kHz at code 0 (wcs) and 249.2 kHz at code 7
 (bcs), each about 0.4 % inside the range. With three bits and 14 fixed units no more margin is
 to be had: each code moves the cutoff 4.7 to 6.6 %. aaf keeps its network: its wcs corners use
-code 0 at 242.0 kHz on the transistors at 27 C while its bcs corners use code 6 and leave code 7 unused
-(run ``trim-table-29bf352``), so a network about 1.6 % lower
-would centre it, but every serpentine length of aafnet would have to be fitted again; the item
-trim-centring stays in ``signoff/pending``.
+code 0 at 242.0 kHz on the transistors at 27 C while its bcs corners use code 6 and leave code 7
+unused (run ``trim-table-29bf352``), so a network about 1.6 % lower would centre it, but every
+serpentine length of aafnet would have to be fitted again; the item trim-centring stays in
+``signoff/pending``.
 
 2.9 Start-up window against the common-mode offset under mismatch
 -----------------------------------------------------------------
